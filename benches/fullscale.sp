@@ -1,0 +1,66 @@
+fullscale: IOUT at code 63 over the output range
+
+* ======================================================================
+* fullscale.sp  full-scale error at three output voltages
+* ======================================================================
+
+.include ip/dibble_ladder.spice
+.include benches/fixture.spice
+
+* ---- supplies and reference -------------------------------------------
+VDD    VDD    0 {vdd}
+VDVDD  DVDD   0 {dvdd}
+XREF   IREF 0 reference
+
+* ---- code 63 ----------------------------------------------------------------
+VD0    D0S    0 {dvdd}
+VD1    D1S    0 {dvdd}
+VD2    D2S    0 {dvdd}
+VD3    D3S    0 {dvdd}
+VD4    D4S    0 {dvdd}
+VD5    D5S    0 {dvdd}
+VPD    PDS    0 0
+VTEST  TESTS  0 0
+VSTB   STBS   0 0
+RD0  D0S   D0     1k
+RD1  D1S   D1     1k
+RD2  D2S   D2     1k
+RD3  D3S   D3     1k
+RD4  D4S   D4     1k
+RD5  D5S   D5     1k
+RPD  PDS   PD     1k
+RTST TESTS TEST   1k
+RSTB STBS  STROBE 1k
+
+* ---- device, output forced through 100 Ohm ----------------------------------
+XDUT  VDD 0 DVDD IREF D0 D1 D2 D3 D4 D5 PD TEST STROBE IOUT ATEST dibble_ladder
+VOUT  OUTS 0 0.45
+ROUT  OUTS IOUT 100
+XALOAD ATEST ALOADS 0 mirror_load
+VALOAD ALOADS 0 {vdd}
+
+.control
+set num_threads=1
+let supply = @vdd[dc]
+let ideal = 100u*63/64
+
+* ---- 0.45 V, 0.55 V and VDD - 0.25 V at the pin -----------------------------
+* The forcing source is corrected for the drop across 100 Ohm, so the pin itself sits at
+* each voltage.
+let pins = vector(3)
+let pins[0] = 0.45
+let pins[1] = 0.55
+let pins[2] = supply - 0.25
+let k = 0
+while k lt 3
+  let force = pins[k]
+  alter vout = force
+  op
+  alter vout = force + 100*(-i(vout))
+  op
+  let pin = v(iout)
+  let fs_error_pct = 100*(-i(vout)/ideal - 1)
+  print pin fs_error_pct
+  let k = k + 1
+end
+.endc

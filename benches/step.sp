@@ -1,0 +1,80 @@
+step: code 31 to 32, settling of IOUT
+
+* ======================================================================
+* step.sp  major-carry step from code 31 to 32
+* ======================================================================
+
+.include ip/dibble_ladder.spice
+.include benches/fixture.spice
+.options method=gear reltol=1e-4
+
+* ---- supplies and reference -------------------------------------------
+VDD    VDD    0 {vdd}
+VDVDD  DVDD   0 {dvdd}
+VLOAD  LOADS  0 {vdd}
+VALOAD ALOADS 0 {vdd}
+XREF   IREF 0 reference
+
+* ---- code 31, then 32 at 300 ns -----------------------------------------------
+VD0    D0S    0 PWL(0 {dvdd} 300n {dvdd} 301n 0)
+VD1    D1S    0 PWL(0 {dvdd} 300n {dvdd} 301n 0)
+VD2    D2S    0 PWL(0 {dvdd} 300n {dvdd} 301n 0)
+VD3    D3S    0 PWL(0 {dvdd} 300n {dvdd} 301n 0)
+VD4    D4S    0 PWL(0 {dvdd} 300n {dvdd} 301n 0)
+VD5    D5S    0 PWL(0 0 300n 0 301n {dvdd})
+VPD    PDS    0 0
+VTEST  TESTS  0 0
+VSTB   STBS   0 0
+RD0  D0S   D0     1k
+RD1  D1S   D1     1k
+RD2  D2S   D2     1k
+RD3  D3S   D3     1k
+RD4  D4S   D4     1k
+RD5  D5S   D5     1k
+RPD  PDS   PD     1k
+RTST TESTS TEST   1k
+RSTB STBS  STROBE 1k
+
+* ---- device and loads -----------------------------------------------------
+XDUT  VDD 0 DVDD IREF D0 D1 D2 D3 D4 D5 PD TEST STROBE IOUT ATEST dibble_ladder
+XLOAD  IOUT  LOADS  0 mirror_load
+XALOAD ATEST ALOADS 0 mirror_load
+
+.control
+set num_threads=1
+save i(vload) v(xdut.vg) v(iref)
+tran 0.1n 800n 0 0.2n
+
+* ---- final current, which must be code 32 within 3 % -------------------------
+let lsb = 100u/64
+let iout = -i(vload)
+let vg = v(xdut.vg)
+meas tran final avg iout from=750n to=800n
+meas tran before avg iout from=250n to=300n
+meas tran vg_final avg vg from=750n to=800n
+meas tran vg_40ns find vg at=340n
+let vg_error_mv = (vg_40ns - vg_final)*1e3
+let final_lsb = final/lsb
+let before_lsb = before/lsb
+print before_lsb final_lsb vg_error_mv
+
+* ---- last sample outside 0.5 LSB of final -----------------------------------
+* A step that does not land on code 32 within 3 % gets ten times the record.
+let error = abs(iout - final) - 0.5*lsb
+let count = length(error)
+let k = count - 1
+while k gt 0
+  if error[k] gt 0
+    break
+  end
+  let k = k - 1
+end
+let settle_ns = (time[k] - 300n)*1e9
+if abs(final_lsb/32 - 1) gt 0.03
+  let settle_ns = 5000
+end
+if k eq count - 1
+  let settle_ns = 5000
+end
+print settle_ns
+.endc

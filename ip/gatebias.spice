@@ -1,0 +1,164 @@
+* ==========================================================================
+* gatebias.spice
+* Ladder gate bias with replica loop and references
+* ==========================================================================
+
+.subckt gatebias VDD VSS IREF VG VBUS VTAIL PD
+
+* --------------------------------------------------------------------------
+* Replica
+* --------------------------------------------------------------------------
+* Eight 2R legs of the ladder unit, four ladders in all. The gates sit on
+* replica_gate, which joins VG once the loop runs.
+* The lower units stay at 2 um where the ladder's are 2.04 um. The replica drain sits at VG
+* rather than at VBUS, so it sees less channel-length modulation than the ladder, and the
+* shorter unit makes up part of that.
+xreplica_1a  leg_1 replica_gate VDD   VDD sg13_lv_pmos w=12u l=2u ng=2 ; ladder unit
+xreplica_1b  IREF  replica_gate leg_1 VDD sg13_lv_pmos w=12u l=2u ng=2 ; ladder unit
+xreplica_2a  leg_2 replica_gate VDD   VDD sg13_lv_pmos w=12u l=2u ng=2 ; ladder unit
+xreplica_2b  IREF  replica_gate leg_2 VDD sg13_lv_pmos w=12u l=2u ng=2 ; ladder unit
+xreplica_3a  leg_3 replica_gate VDD   VDD sg13_lv_pmos w=12u l=2u ng=2 ; ladder unit
+xreplica_3b  IREF  replica_gate leg_3 VDD sg13_lv_pmos w=12u l=2u ng=2 ; ladder unit
+xreplica_4a  leg_4 replica_gate VDD   VDD sg13_lv_pmos w=12u l=2u ng=2 ; ladder unit
+xreplica_4b  IREF  replica_gate leg_4 VDD sg13_lv_pmos w=12u l=2u ng=2 ; ladder unit
+xreplica_5a  leg_5 replica_gate VDD   VDD sg13_lv_pmos w=12u l=2u ng=2 ; ladder unit
+xreplica_5b  IREF  replica_gate leg_5 VDD sg13_lv_pmos w=12u l=2u ng=2 ; ladder unit
+xreplica_6a  leg_6 replica_gate VDD   VDD sg13_lv_pmos w=12u l=2u ng=2 ; ladder unit
+xreplica_6b  IREF  replica_gate leg_6 VDD sg13_lv_pmos w=12u l=2u ng=2 ; ladder unit
+xreplica_7a  leg_7 replica_gate VDD   VDD sg13_lv_pmos w=12u l=2u ng=2 ; ladder unit
+xreplica_7b  IREF  replica_gate leg_7 VDD sg13_lv_pmos w=12u l=2u ng=2 ; ladder unit
+xreplica_8a  leg_8 replica_gate VDD   VDD sg13_lv_pmos w=12u l=2u ng=2 ; ladder unit
+xreplica_8b  IREF  replica_gate leg_8 VDD sg13_lv_pmos w=12u l=2u ng=2 ; ladder unit
+
+* dominant pole of the replica loop
+xcap_iref_1  IREF VSS cap_cmim w=41u l=41u                             ; 2.5 pF, 10 pF in all
+xcap_iref_2  IREF VSS cap_cmim w=41u l=41u                             ; 2.5 pF
+xcap_iref_3  IREF VSS cap_cmim w=41u l=41u                             ; 2.5 pF
+xcap_iref_4  IREF VSS cap_cmim w=41u l=41u                             ; 2.5 pF
+
+* --------------------------------------------------------------------------
+* Power-down and join control
+* --------------------------------------------------------------------------
+xpd_inv_p    pd_n     PD       VDD    VDD sg13_lv_pmos w=1u   l=0.13u ; minimum logic
+xpd_inv_n    pd_n     PD       VSS    VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum logic
+
+* join latch
+* Reset (PD or start) dominates. The replica gate rejoins VG only after the
+* detector has seen the driver settle, and a kick cannot release it again.
+xset_p       set      detect_n VDD    VDD sg13_lv_pmos w=1u   l=0.13u ; minimum logic
+xset_n       set      detect_n VSS    VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum logic
+xjoin_p1     join_a   PD       VDD    VDD sg13_lv_pmos w=2u   l=0.13u ; three in series
+xjoin_p2     join_b   start    join_a VDD sg13_lv_pmos w=2u   l=0.13u ; three in series
+xjoin_p3     join     hold_n   join_b VDD sg13_lv_pmos w=2u   l=0.13u ; three in series
+xjoin_n1     join     PD       VSS    VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum logic
+xjoin_n2     join     start    VSS    VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum logic
+xjoin_n3     join     hold_n   VSS    VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum logic
+xhold_p1     hold_a   set      VDD    VDD sg13_lv_pmos w=2u   l=0.13u ; two in series
+xhold_p2     hold_n   join     hold_a VDD sg13_lv_pmos w=2u   l=0.13u ; two in series
+xhold_n1     hold_n   set      VSS    VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum logic
+xhold_n2     hold_n   join     VSS    VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum logic
+xjoinn_p     join_n   join     VDD    VDD sg13_lv_pmos w=1u   l=0.13u ; minimum logic
+xjoinn_n     join_n   join     VSS    VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum logic
+
+* replica gate switches
+xjoin_sw     VG   join   replica_gate VSS sg13_lv_nmos w=10u l=0.13u ng=2 ; 400 Ohm, it sits inside the loop
+xjoin_swp    VG   join_n replica_gate VDD sg13_lv_pmos w=4u  l=0.13u      ; covers VG near VDD
+xdiode_sw    IREF join_n replica_gate VSS sg13_lv_nmos w=10u l=0.13u ng=2 ; ties 5 pF of gates to IREF fast
+xdiode_swp   IREF join   replica_gate VDD sg13_lv_pmos w=4u  l=0.13u      ; covers IREF near VDD
+
+* VG clamp
+xclamp       VG   pd_n VDD VDD sg13_lv_pmos w=4u l=0.13u                  ; lifts 45 pF in about 30 ns
+
+* --------------------------------------------------------------------------
+* Start-up
+* --------------------------------------------------------------------------
+* The start-up device conducts only while VG sits about 0.4 V above IREF,
+* which happens when the loop rests near VDD and the reference pulls IREF
+* down. It resets the join latch instead of pulling VG, so the loop restarts
+* through the same closed-loop precharge as a wake.
+xstart       start_drain IREF        VG  VG  sg13_lv_pmos w=4u   l=0.5u ; own well, no body effect
+xstart_load  start_drain pd_n        VSS VSS sg13_lv_nmos w=0.5u l=16u  ; under 1 uA, sets the threshold
+xstart_inv_p start_n     start_drain VDD VDD sg13_lv_pmos w=0.5u l=0.5u ; weak, low switching point
+xstart_inv_n start_n     start_drain VSS VSS sg13_lv_nmos w=1u   l=0.13u ; low switching point
+xstart_buf_p start       start_n     VDD VDD sg13_lv_pmos w=1u   l=0.13u ; minimum logic
+xstart_buf_n start       start_n     VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum logic
+
+* clear a stale detector decision while start is high
+xstart_fb    fb_load     start       VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; gate charge only
+xstart_det   detect_n    start_n     VDD VDD sg13_lv_pmos w=1u   l=0.13u ; beats the 1 uA detector load
+
+* --------------------------------------------------------------------------
+* VG driver
+* --------------------------------------------------------------------------
+* bias from the replica gate
+* The PD switches sit on the drain side, so no source edge couples into the
+* replica gate at wake.
+xtail_a      tail_top replica_gate VDD      VDD sg13_lv_pmos w=12u l=2u ng=2    ; ladder unit, 24 uA
+xtail_b      tail_top replica_gate VDD      VDD sg13_lv_pmos w=12u l=2u ng=2    ; ladder unit, 24 uA
+xtail_sw     tail     PD           tail_top VDD sg13_lv_pmos w=10u l=0.13u ng=2 ; 15 mV drop at 48 uA
+xbias_p1     bias_mid replica_gate VDD      VDD sg13_lv_pmos w=6u  l=2u         ; half unit, two in series
+xbias_p2     bias_top replica_gate bias_mid VDD sg13_lv_pmos w=6u  l=2u         ; half unit, 6 uA
+xbias_sw     bias_n   PD           bias_top VDD sg13_lv_pmos w=2u  l=0.13u      ; carries 6 uA
+xbias_n      bias_n   bias_n       VSS      VSS sg13_lv_nmos w=4u  l=1u ng=4    ; 1.5 uA per finger
+
+* input pair
+* The loop probe is a 0 V source at the one high-impedance point of the replica loop. The
+* stability bench sets its AC amplitude to read the loop gain; it is a short otherwise.
+vloop_ref    IREF       ref_sense DC 0 AC 0
+xinput_ref   sink_gate ref_sense tail tail sg13_lv_pmos w=80u l=0.5u ng=16 ; weak inversion at 24 uA
+xinput_fb    fb_load   VG   tail tail sg13_lv_pmos w=80u l=0.5u ng=16 ; matches xinput_ref
+
+* loads
+* Each load is a small diode in parallel with a fixed sink that takes most
+* of the branch current. The diode sees only about 1.6 uA, so the output
+* mirrors gain about 50 and the driver reaches about 15 mS at 80 uA idle.
+xload_ref_cs sink_gate bias_n    VSS VSS sg13_lv_nmos w=14u l=1u ng=14 ; 21 uA, long for output resistance
+xload_fb_cs  fb_load   bias_n    VSS VSS sg13_lv_nmos w=14u l=1u ng=14 ; matches xload_ref_cs
+xload_ref_d  sink_gate sink_gate VSS VSS sg13_lv_nmos w=1u  l=0.2u     ; short, fast mirror pole
+xload_fb_d   fb_load   fb_load   VSS VSS sg13_lv_nmos w=1u  l=0.2u     ; matches xload_ref_d
+
+* class-AB output
+xsink        VG          sink_gate   sink_source VSS sg13_lv_nmos w=40u l=0.2u  ng=40 ; 80 uA idle, 0.7 mA slewing
+xsink_en     sink_source pd_n        VSS         VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; 30 Ohm, stacks the sink off in PD
+xlevel       source_gate fb_load     VSS         VSS sg13_lv_nmos w=4u  l=0.2u  ng=4  ; 7 uA, fast pMOS mirror pole
+xsource_d    source_gate source_gate VDD         VDD sg13_lv_pmos w=4u  l=0.2u  ng=4  ; one tenth of xsource
+xsource      VG          source_gate VDD         VDD sg13_lv_pmos w=40u l=0.2u  ng=40 ; 80 uA idle, pairs with xsink
+
+* power-down pulls
+xoff_sink    sink_gate   PD   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; gate charge only
+xoff_fb      fb_load     PD   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; gate charge only
+xoff_bias    bias_n      PD   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; gate charge only
+xoff_source  source_gate pd_n VDD VDD sg13_lv_pmos w=1u   l=0.13u ; gate charge only
+
+* slew detector
+* Pulls detect_n low once the feedback diode carries a third of its idle
+* current, which happens only within a few millivolts of the replica level.
+xdetect      detect_n fb_load      VSS VSS sg13_lv_nmos w=3u l=0.2u ng=3 ; three diode copies
+xdetect_ld   detect_n replica_gate VDD VDD sg13_lv_pmos w=1u l=4u        ; long, about 1 uA
+xdetect_off  detect_n pd_n         VDD VDD sg13_lv_pmos w=1u l=0.13u     ; gate charge only
+
+* --------------------------------------------------------------------------
+* VG decoupling
+* --------------------------------------------------------------------------
+xdecap_1     VDD VG VDD VDD sg13_lv_pmos w=370u l=2u ng=37 ; 9 pF, short fingers settle in 1 ns
+xdecap_2     VDD VG VDD VDD sg13_lv_pmos w=370u l=2u ng=37 ; 9 pF
+xdecap_3     VDD VG VDD VDD sg13_lv_pmos w=370u l=2u ng=37 ; 9 pF
+xdecap_4     VDD VG VDD VDD sg13_lv_pmos w=370u l=2u ng=37 ; 9 pF
+
+* --------------------------------------------------------------------------
+* VBUS reference
+* --------------------------------------------------------------------------
+xbus_p1      bus_mid VG    VDD     VDD sg13_lv_pmos w=6u l=2u ; half unit, two in series
+xbus_p2      VBUS    VG    bus_mid VDD sg13_lv_pmos w=6u l=2u ; half unit, 6 uA
+xbus_r1      VBUS    bus_r VSS     rppd w=0.5u l=30u          ; 15 kOhm
+xbus_r2      bus_r   VSS   VSS     rppd w=0.5u l=30u          ; 15 kOhm, 0.19 V at 6 uA
+xbus_cap     VBUS    VSS   cap_cmim w=20u l=20u               ; 0.6 pF against coupled kicks
+
+* --------------------------------------------------------------------------
+* VTAIL reference
+* --------------------------------------------------------------------------
+xtail_sink   VTAIL bias_n VSS VSS sg13_lv_nmos w=3u  l=1u ng=3 ; three bias fingers, 5.5 uA
+xtail_diode  VTAIL VTAIL  VDD VDD sg13_lv_pmos w=20u l=1u ng=2 ; copied 1:1 by every auxamp tail
+xtail_off    VTAIL pd_n   VDD VDD sg13_lv_pmos w=1u  l=0.13u   ; holds the tails off in PD
+
+.ends gatebias
