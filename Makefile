@@ -7,7 +7,7 @@ BENCH  ?= whole
 CORNER ?= tt
 JOBS   ?= $(shell nproc)
 
-.PHONY: all sim signoff test clean
+.PHONY: all sim signoff unit test plots clean
 
 all: test
 
@@ -20,7 +20,14 @@ signoff:
 	signoff run $(CONFIG) -j $(JOBS)
 
 # ---- tests -------------------------------------------------------------------
-test: signoff
+unit:
+	python3 -m pytest -q tests
+
+test: unit signoff
+
+# ---- datasheet curves from the last sign-off run ---------------------------------
+plots:
+	python3 tools/plots.py build/signoff/dibble_ladder/spec doc/img
 
 clean:
 	rm -rf build spec

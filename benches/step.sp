@@ -49,6 +49,7 @@ tran 0.1n 800n 0 0.2n
 let lsb = 100u/64
 let iout = -i(vload)
 let vg = v(xdut.vg)
+wrdata step.dat iout vg
 meas tran final avg iout from=750n to=800n
 meas tran before avg iout from=250n to=300n
 meas tran vg_final avg vg from=750n to=800n

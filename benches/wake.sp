@@ -49,6 +49,7 @@ tran 0.2n 1700n 0 0.5n
 let lsb = 100u/64
 let ideal = 63*lsb
 let iout = -i(vload)
+wrdata wake.dat iout v(xdut.vg) v(iref)
 meas tran final avg iout from=1600n to=1700n
 meas tran iout_peak max iout from=201n to=1700n
 let iout_peak_ua = iout_peak*1e6
