@@ -53,10 +53,16 @@ code within 50 ns.
 3.2 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-PD high clamps VG to VDD, turns off the VG driver and the collector amplifiers and pulls
-every switch gate to VDD. The replica stays diode-connected on its own node, so a reference
-that stays on keeps IREF at its working level. When PD falls the driver's sink pulls VG down
-until it meets the replica's level, and a latch then joins the replica gate to VG again.
+PD high clamps VG to VDD, turns off the VG driver and the output cascode and pulls every
+switch gate to VDD. The replica stays diode-connected on its own node, so a reference that
+stays on keeps IREF at its working level. The bus loops then keep running on a standby
+current taken from the reference, so their gates stay near the code-63 level. When PD falls
+the driver's sink pulls VG down until it meets the replica's level, and a latch then joins
+the replica gate to VG again. With the reference off every bias falls to zero.
+
+IOUT peaks at up to 2.3 times full scale for 10 to 15 ns after PD falls (section 4). The
+driver that IOUT feeds must tolerate that until the fix noted in doc/design_review.rst
+(finding W2) is made.
 
 3.3 Start-up
 ~~~~~~~~~~~~
@@ -76,18 +82,145 @@ directly in test mode too.
 -----------------------------
 
 The figures below come from the schematic (no layout is drawn yet), from the sign-off run
-``signoff run signoff/dibble_ladder.toml`` on the committed sources. Corners are tt (1.2 V,
+``signoff run signoff/dibble_ladder.toml`` made on these sources on 2026-12-23, which ended
+SIGNOFF OPEN with only the model, sequencer and flow rows open. Corners are tt (1.2 V,
 27 C), ss_cold (1.08 V, 0 C, slow passives) and ff_hot (1.32 V, 105 C, fast passives), and
 rows with mismatch take ten fixed-seed samples at each corner.
 
-FIGURES_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+   * - DNL over all 64 codes, extracted ladder, fixed-seed mismatch run
+     - at least -0.5, at most 0.5
+     - -0.23095
+     - LSB
+     - ff_hot sample 6
+     - met on the schematic
+   * - endpoint INL over all 64 codes, extracted ladder, fixed-seed mismatch run
+     - at least -0.75, at most 0.75
+     - -0.26543
+     - LSB
+     - ss_cold sample 5
+     - met on the schematic
+   * - from PD falling to IOUT at code 63 within 1 LSB of final
+     - at most 200
+     - 152.88
+     - ns
+     - ss_cold
+     - met on the schematic
+   * - code 31 to 32, from the code edge to IOUT within 0.5 LSB of final
+     - at most 50
+     - 29.205
+     - ns
+     - ff_hot
+     - met on the schematic
+   * - IOUT at code 63 against 63/64 of the reference, untrimmed, at output 0.45 V and VDD - 0.25 V
+     - at least -3, at most 3
+     - 2.7923
+     - %
+     - ff_hot sample 1
+     - met on the schematic
+   * - analog supply current from VDD, IOUT excluded, at codes 0 and 63
+     - at most 500
+     - 327.19
+     - uA
+     - tt
+     - met on the schematic
+   * - supply current from VDD in power-down with the reference off, at codes 0 and 63
+     - at most 2
+     - 1.8962
+     - uA
+     - ff_hot
+     - met on the schematic
+   * - output current noise, 1 kHz to 50 MHz, rms, estimated from .noise
+     - at most 0.1
+     - 0.06808
+     - LSB
+     - ss_cold
+     - met on the schematic (stretch)
+   * - whole circuit with its logic, settled IOUT at each stepped code against code times 1.5625 uA
+     - at least -1.5, at most 1.5
+     - -0.85072
+     - LSB
+     - tt
+     - met on the schematic
+   * - whole circuit with its logic, settled IOUT at each stepped code against code times 1.5625 uA
+     - at least -3, at most 3
+     - 1.1564
+     - LSB
+     - ff_hot
+     - met on the schematic
+   * - loop phase margin of each feedback amplifier, at codes 0, 32 and 63 and output 0.45 V and VDD - 0.25 V
+     - at least 60
+     - 65.5
+     - deg
+     - ff_hot
+     - met on the schematic
+   * - gate-bias loop from power-on, reference before and after VDD, to IOUT at code 63 within 1 LSB of final
+     - at most 1000
+     - 539.58
+     - ns
+     - ss_cold
+     - met on the schematic
+   * - worst DNL of the model against the transistors, typical corner, same seed
+     - at most 0.1
+     - not measured
+     - LSB
+     - not measured
+     - not measured
+   * - self-checking bench of the test-mode sequencer against its model
+     - at most 0
+     - not measured
+     - count
+     - not measured
+     - not measured
+   * - outputs that are unknown after reset, in Icarus
+     - at most 0
+     - not measured
+     - count
+     - not measured
+     - not measured
+   * - routing, DRC and antenna violations of the sequencer after the stock flow
+     - at most 0
+     - not measured
+     - count
+     - not measured
+     - not measured
+   * - worst setup and hold slack at the slow and fast corners with a 5% derate
+     - at least 0
+     - not measured
+     - ns
+     - not measured
+     - not measured
 
 Further figures of the same run, read from the bench logs, are listed below.
 
-SIDE_TABLE
+================================================  ============  ============  ============
+Figure                                            tt            ss_cold       ff_hot
+================================================  ============  ============  ============
+VG error 40 ns after the 31 to 32 edge (mV)       -0.20         -0.31         -0.20
+Step settling to 0.5 LSB (ns)                     3.5           23.5          29.2
+Start-up, reference before / after VDD (ns)       490 / 336     540 / 458     371 / 258
+Final code-63 current after start-up (uA)         98.34         97.78         99.63
+Wake-up peak IOUT at code 63 (uA)                 not run       148.6         not run
+Auxamp tail saturation margin (V)                 0.50          0.32          0.71
+Output noise, 1 kHz to 50 MHz (LSB rms)           0.066         0.068         0.061
+================================================  ============  ============  ============
 
-The ngspice operating point of the linearity and fullscale benches converged only through
-ngspice's transient fallback in some ss_cold samples. Their figures agree with the other
+The curves below were drawn by tools/plots.py from the same run (``make plots``).
+
+.. image:: img/linearity.png
+.. image:: img/step.png
+.. image:: img/wake.png
+
+The ngspice operating point of the linearity bench converged only through ngspice's
+transient fallback in some ss_cold samples. Their figures agree with the other
 samples, but the fallback can leave the join latch of the gate bias undecided, so those
 figures are only as good as that latch.
 
@@ -147,6 +280,7 @@ make the whole-circuit row fail at tt.
 -------------
 
 signoff/pending lists every row and part that is not met or not built yet. It holds the
-wake-up row, the layouts of the ladder and the collectors with the four rows that must hold
+layouts of the ladder and the collectors with the four rows that must hold
 after extraction, the Python model, the test-mode sequencer with its flow, the planted faults
-that come with those parts and the crossing runs.
+that come with those parts and the crossing runs. The current spike at wake-up (finding W2)
+is open but judged by no row.

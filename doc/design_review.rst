@@ -63,13 +63,13 @@ The ten cases of the first review are listed below.
      - In power-down the replica stays diode-connected on its own node and only VG is
        clamped. The precharge is the driver's own sink, which stops at the replica's level.
      - wake bench, IREF and VG waveforms
-     - VG met, IOUT missed (see W1)
+     - met
    * - R7
      - A fixed precharge overdrove VG at ff_hot and after a short PD pulse.
      - serious
      - The closed-loop precharge of R6.
      - wake bench prints the peak IOUT
-     - open, IOUT peaks at 120 uA (see W1)
+     - VG met, IOUT peak open (see W2)
    * - R8
      - The gate-bias loop could rest at VG = VDD after power-on or a late reference.
      - serious
@@ -164,6 +164,23 @@ The five cases of the second review are listed below.
        settled in about 50 ns. The collector amplifiers slew their nMOS gates up from VSS
        through the Miller capacitors, and IOUT then overshoots by about 20 %.
      - fatal
-     - Under work in the collectors.
+     - The bus loops run in power-down on a standby current from VTAIL while the
+       reference is on, so every gate is near its working level at wake (doc/failures.rst,
+       entry 5).
      - wake bench
-     - missed
+     - fixed
+   * - W2
+     - With the fix of W1, IOUT at code 63 peaks at 149 uA at ss_cold and 222 uA at ff_hot
+       for 10 to 15 ns after PD falls, more than twice full scale for a laser bias.
+     - serious
+     - Not fixed yet. The standby current must fade out as VG settles and the cascode must
+       turn on softly.
+     - wake bench prints the peak IOUT
+     - open
+   * - W3
+     - The power-down current at ff_hot with the reference off rose to 1.90 uA of the
+       2 uA allowed, through the bias branches that stay on for W1.
+     - minor
+     - Not fixed yet.
+     - powerdown bench
+     - met, 5 % margin

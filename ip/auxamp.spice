@@ -1,6 +1,6 @@
-* ============================================================================
-* auxamp.spice : pMOS-input current-mirror OTA with power-down
-* ============================================================================
+* ======================================================================
+* auxamp.spice  pMOS-input current-mirror amplifier
+* ======================================================================
 
 * OUT rises when INP rises above INN.
 

@@ -1,7 +1,6 @@
-* ==========================================================================
-* gatebias.spice
-* Ladder gate bias with replica loop and references
-* ==========================================================================
+* ======================================================================
+* gatebias.spice  replica gate bias, VG driver and references
+* ======================================================================
 
 .subckt gatebias VDD VSS IREF VG VBUS VTAIL PD
 
@@ -92,13 +91,13 @@ xstart_det   detect_n    start_n     VDD VDD sg13_lv_pmos w=1u   l=0.13u ; beats
 * --------------------------------------------------------------------------
 * bias from the replica gate
 * The PD switches sit on the drain side, so no source edge couples into the
-* replica gate at wake.
+* replica gate at wake. The bias branch has no PD switch: it stays on in PD
+* while the reference is on, so VTAIL and the collector standby keep their level.
 xtail_a      tail_top replica_gate VDD      VDD sg13_lv_pmos w=12u l=2u ng=2    ; ladder unit, 24 uA
 xtail_b      tail_top replica_gate VDD      VDD sg13_lv_pmos w=12u l=2u ng=2    ; ladder unit, 24 uA
 xtail_sw     tail     PD           tail_top VDD sg13_lv_pmos w=10u l=0.13u ng=2 ; 15 mV drop at 48 uA
 xbias_p1     bias_mid replica_gate VDD      VDD sg13_lv_pmos w=6u  l=2u         ; half unit, two in series
-xbias_p2     bias_top replica_gate bias_mid VDD sg13_lv_pmos w=6u  l=2u         ; half unit, 6 uA
-xbias_sw     bias_n   PD           bias_top VDD sg13_lv_pmos w=2u  l=0.13u      ; carries 6 uA
+xbias_p2     bias_n   replica_gate bias_mid VDD sg13_lv_pmos w=6u  l=2u         ; half unit, 6 uA
 xbias_n      bias_n   bias_n       VSS      VSS sg13_lv_nmos w=4u  l=1u ng=4    ; 1.5 uA per finger
 
 * input pair
@@ -127,7 +126,6 @@ xsource      VG          source_gate VDD         VDD sg13_lv_pmos w=40u l=0.2u  
 * power-down pulls
 xoff_sink    sink_gate   PD   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; gate charge only
 xoff_fb      fb_load     PD   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; gate charge only
-xoff_bias    bias_n      PD   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; gate charge only
 xoff_source  source_gate pd_n VDD VDD sg13_lv_pmos w=1u   l=0.13u ; gate charge only
 
 * slew detector
@@ -148,8 +146,10 @@ xdecap_4     VDD VG VDD VDD sg13_lv_pmos w=370u l=2u ng=37 ; 9 pF
 * --------------------------------------------------------------------------
 * VBUS reference
 * --------------------------------------------------------------------------
-xbus_p1      bus_mid VG    VDD     VDD sg13_lv_pmos w=6u l=2u ; half unit, two in series
-xbus_p2      VBUS    VG    bus_mid VDD sg13_lv_pmos w=6u l=2u ; half unit, 6 uA
+* The pair hangs on replica_gate, which equals VG once joined, so VBUS also
+* holds its level in PD while the reference is on.
+xbus_p1      bus_mid replica_gate VDD     VDD sg13_lv_pmos w=6u l=2u ; half unit, two in series
+xbus_p2      VBUS    replica_gate bus_mid VDD sg13_lv_pmos w=6u l=2u ; half unit, 6 uA
 xbus_r1      VBUS    bus_r VSS     rppd w=0.5u l=30u          ; 15 kOhm
 xbus_r2      bus_r   VSS   VSS     rppd w=0.5u l=30u          ; 15 kOhm, 0.19 V at 6 uA
 xbus_cap     VBUS    VSS   cap_cmim w=20u l=20u               ; 0.6 pF against coupled kicks
@@ -159,6 +159,5 @@ xbus_cap     VBUS    VSS   cap_cmim w=20u l=20u               ; 0.6 pF against c
 * --------------------------------------------------------------------------
 xtail_sink   VTAIL bias_n VSS VSS sg13_lv_nmos w=3u  l=1u ng=3 ; three bias fingers, 5.5 uA
 xtail_diode  VTAIL VTAIL  VDD VDD sg13_lv_pmos w=20u l=1u ng=2 ; copied 1:1 by every auxamp tail
-xtail_off    VTAIL pd_n   VDD VDD sg13_lv_pmos w=1u  l=0.13u   ; holds the tails off in PD
 
 .ends gatebias

@@ -77,58 +77,54 @@ def read_wrdata(path, columns):
 
 
 # ---- drawing -----------------------------------------------------------------------
+def finish(figure, axes, labels, xlabel, title, path):
+    """Labels, grid and legend of a two-panel figure, written to PATH."""
+    for axis, label in zip(axes, labels):
+        axis.set_ylabel(label)
+        axis.grid(True)
+        if axis.get_legend_handles_labels()[0]:
+            axis.legend(fontsize=8)
+    axes[-1].set_xlabel(xlabel)
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
 def draw(run, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     out.mkdir(parents=True, exist_ok=True)
+    corners = ("tt", "ss_cold", "ff_hot")
 
     figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    for corner in ("tt", "ss_cold", "ff_hot"):
+    for corner in corners:
         dnl, inl = dnl_inl(read_vector((run / "linearity" / f"{corner}_sample_1" / "run.log").read_text(), "current"))
         axes[0].plot(range(1, CODES), dnl, marker=".", label=corner)
         axes[1].plot(range(CODES), inl, marker=".", label=corner)
-    axes[0].set_ylabel("DNL (LSB)")
-    axes[1].set_ylabel("INL (LSB)")
-    axes[1].set_xlabel("code")
-    axes[0].legend(fontsize=8)
-    for axis in axes:
-        axis.grid(True)
-    figure.suptitle("Linearity, schematic, mismatch sample 1", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out / "linearity.png", dpi=80)
+    finish(figure, axes, ("DNL (LSB)", "INL (LSB)"), "code", "Linearity, schematic, mismatch sample 1",
+           out / "linearity.png")
 
     figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    for corner in ("tt", "ss_cold", "ff_hot"):
+    for corner in corners:
         time, (iout, vg) = read_wrdata(run / "step" / corner / "step.dat", 2)
-        axes[0].plot([t * 1e9 for t in time], [i / LSB for i in iout], label=corner)
-        axes[1].plot([t * 1e9 for t in time], [(v - vg[-1]) * 1e3 for v in vg], label=corner)
-    axes[0].set_ylabel("IOUT (LSB)")
-    axes[1].set_ylabel("VG - final (mV)")
-    axes[1].set_xlabel("time (ns)")
+        nanoseconds = [t * 1e9 for t in time]
+        axes[0].plot(nanoseconds, [i / LSB for i in iout], label=corner)
+        axes[1].plot(nanoseconds, [(v - vg[-1]) * 1e3 for v in vg], label=corner)
     axes[1].set_xlim(280, 420)
-    axes[0].legend(fontsize=8)
-    for axis in axes:
-        axis.grid(True)
-    figure.suptitle("Code 31 to 32, schematic", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out / "step.png", dpi=80)
+    finish(figure, axes, ("IOUT (LSB)", "VG - final (mV)"), "time (ns)", "Code 31 to 32, schematic",
+           out / "step.png")
 
     figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     time, (iout, vg, iref) = read_wrdata(run / "wake" / "ss_cold" / "wake.dat", 3)
-    axes[0].plot([t * 1e9 for t in time], [i * 1e6 for i in iout])
-    axes[1].plot([t * 1e9 for t in time], vg, label="VG")
-    axes[1].plot([t * 1e9 for t in time], iref, label="IREF")
-    axes[0].set_ylabel("IOUT (uA)")
-    axes[1].set_ylabel("V")
-    axes[1].set_xlabel("time (ns)")
-    axes[1].legend(fontsize=8)
-    for axis in axes:
-        axis.grid(True)
-    figure.suptitle("Wake-up at code 63, ss_cold, schematic", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out / "wake.png", dpi=80)
+    nanoseconds = [t * 1e9 for t in time]
+    axes[0].plot(nanoseconds, [i * 1e6 for i in iout])
+    axes[1].plot(nanoseconds, vg, label="VG")
+    axes[1].plot(nanoseconds, iref, label="IREF")
+    axes[1].set_xlim(150, 600)
+    finish(figure, axes, ("IOUT (uA)", "V"), "time (ns)", "Wake-up at code 63, ss_cold, schematic",
+           out / "wake.png")
 
 
 if __name__ == "__main__":

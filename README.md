@@ -27,11 +27,31 @@ design failures doc/failures.rst.
 
 ## Results
 
-The table below is spec/table.md of the sign-off run described in the datasheet, section 4.
+The table below is the spec/table.md that the sign-off run `signoff run signoff/dibble_ladder.toml`
+wrote under build/signoff/dibble_ladder, made on these sources on 2026-12-23 (datasheet,
+section 4).
 Every figure is from the schematic (no layout is drawn yet), over the corners tt, ss_cold and
 ff_hot, with ten fixed-seed mismatch samples where a row asks for them.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| DNL over all 64 codes, extracted ladder, fixed-seed mismatch run | at least -0.5, at most 0.5 | -0.23095 | LSB | ff_hot sample 6 | -0.23095 | 0.17592 | met on the schematic |
+| endpoint INL over all 64 codes, extracted ladder, fixed-seed mismatch run | at least -0.75, at most 0.75 | -0.26543 | LSB | ss_cold sample 5 | -0.26543 | 0.16147 | met on the schematic |
+| from PD falling to IOUT at code 63 within 1 LSB of final | at most 200 | 152.88 | ns | ss_cold | 152.88 | 152.88 | met on the schematic |
+| code 31 to 32, from the code edge to IOUT within 0.5 LSB of final | at most 50 | 29.205 | ns | ff_hot | 3.5147 | 29.205 | met on the schematic |
+| IOUT at code 63 against 63/64 of the reference, untrimmed, at output 0.45 V and VDD - 0.25 V | at least -3, at most 3 | 2.7923 | % | ff_hot sample 1 | -2.3368 | 2.7923 | met on the schematic |
+| analog supply current from VDD, IOUT excluded, at codes 0 and 63 | at most 500 | 327.19 | uA | tt | 326.35 | 327.19 | met on the schematic |
+| supply current from VDD in power-down with the reference off, at codes 0 and 63 | at most 2 | 1.8962 | uA | ff_hot | 1.8589 | 1.8962 | met on the schematic |
+| output current noise, 1 kHz to 50 MHz, rms, estimated from .noise | at most 0.1 | 0.06808 | LSB | ss_cold | 0.061138 | 0.06808 | met on the schematic (stretch) |
+| whole circuit with its logic, settled IOUT at each stepped code against code times 1.5625 uA | at least -1.5, at most 1.5 | -0.85072 | LSB | tt | -0.85072 | 0.50945 | met on the schematic |
+| whole circuit with its logic, settled IOUT at each stepped code against code times 1.5625 uA | at least -3, at most 3 | 1.1564 | LSB | ff_hot | -0.85238 | 1.1564 | met on the schematic |
+| loop phase margin of each feedback amplifier, at codes 0, 32 and 63 and output 0.45 V and VDD - 0.25 V | at least 60 | 65.5 | deg | ff_hot | 65.5 | 160.42 | met on the schematic |
+| gate-bias loop from power-on, reference before and after VDD, to IOUT at code 63 within 1 LSB of final | at most 1000 | 539.58 | ns | ss_cold | 258.23 | 539.58 | met on the schematic |
+| worst DNL of the model against the transistors, typical corner, same seed | at most 0.1 |  | LSB |  |  |  | not measured |
+| self-checking bench of the test-mode sequencer against its model | at most 0 |  | count |  |  |  | not measured |
+| outputs that are unknown after reset, in Icarus | at most 0 |  | count |  |  |  | not measured |
+| routing, DRC and antenna violations of the sequencer after the stock flow | at most 0 |  | count |  |  |  | not measured |
+| worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
 ## Tools
 
