@@ -115,8 +115,10 @@ while k lt 3
   let k = k + 1
 end
 
-* ---- auxamp tail saturation margin ---------------------------------------------
+* ---- auxamp tail saturation margins, VSD less VSDsat ---------------------------
 op
 let tail_margin_out = v(xdut.xcol.xamp_out.tails) - v(xdut.xcol.xamp_out.tail) - @n.xdut.xcol.xamp_out.xtail.nsg13_lv_pmos[vdss]
-print tail_margin_out
+let tail_margin_dump = v(xdut.xcol.xamp_dump.tails) - v(xdut.xcol.xamp_dump.tail) - @n.xdut.xcol.xamp_dump.xtail.nsg13_lv_pmos[vdss]
+let tail_margin_cas = v(xdut.xcol.xamp_cas.tails) - v(xdut.xcol.xamp_cas.tail) - @n.xdut.xcol.xamp_cas.xtail.nsg13_lv_pmos[vdss]
+print tail_margin_out tail_margin_dump tail_margin_cas
 .endc

@@ -209,7 +209,7 @@ Step settling to 0.5 LSB (ns)                     3.5           23.5          29
 Start-up, reference before / after VDD (ns)       490 / 336     540 / 458     371 / 258
 Final code-63 current after start-up (uA)         98.34         97.78         99.63
 Wake-up peak IOUT at code 63 (uA)                 not run       148.6         not run
-Auxamp tail saturation margin (V)                 0.50          0.32          0.71
+Auxamp tail saturation margin, BUS_OUT (V)        0.50          0.32          0.71
 Output noise, 1 kHz to 50 MHz (LSB rms)           0.066         0.068         0.061
 ================================================  ============  ============  ============
 

@@ -47,7 +47,7 @@ The ten cases of the first review are listed below.
      - Auxamp tails mirrored on VG fell into triode at ss_cold.
      - serious
      - Tails on VTAIL, a w=20u l=1u pMOS diode at about 0.08 V overdrive.
-     - stability bench prints the tail saturation margin (0.32 V at ss_cold)
+     - stability bench prints the saturation margin of all three tails (0.32 V at ss_cold)
      - met
    * - R5
      - The bus loops lost their gain at code 0 on BUS_OUT and code 63 on BUS_DUMP.
