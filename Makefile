@@ -27,7 +27,7 @@ test: unit signoff
 
 # ---- datasheet curves from the last sign-off run ---------------------------------
 plots:
-	python3 tools/plots.py build/signoff/dibble_ladder/spec doc/img
+	python3 tools/plots.py
 
 clean:
 	rm -rf build spec

@@ -35,8 +35,6 @@ def read_vector(text, name):
             continue
         if len(words) == 2 and re.fullmatch(r"\d+", words[0]) and re.fullmatch(NUMBER, words[1]):
             values[int(words[0])] = float(words[1])
-        elif words[0] == "Index":
-            inside = False
         else:
             inside = False
     if not values:
