@@ -1,13 +1,21 @@
 * ======================================================================
-* fixture.spice  bench reference source and output load
+* fixture.spice  bench reference sink and output load
 * ======================================================================
 
 * ---- reference ----------------------------------------------------------
-* The transceiver's reference: 100 uA with 5 MOhm and 2 pF of source impedance
-.subckt reference IREF VSS iref=100u
-IREFSRC IREF VSS DC {iref}
-RSRC    IREF VSS 5meg
-CSRC    IREF VSS 2p
+* The transceiver's reference is an nMOS mirror output on a supply of its own, so before VDD
+* is up it cannot pull IREF below VSS the way an ideal current source does. 5 MOhm and 2 pF
+* stand for its source impedance. VMEAS reads the whole current taken from the pin, which is
+* the current that full scale is judged against. A delay turns the mirror's input on late.
+.subckt reference IREF VSS iref=100u delay=0
+.param start = {delay > 0 ? 0 : iref}
+VMEAS IREF SINK 0
+VSUP  SUPPLY VSS 1.2
+IIN   SUPPLY GATE PWL(0 {start} {delay+1p} {start} {delay+1n} {iref})
+XIN   GATE GATE VSS VSS sg13_lv_nmos w=80u l=2u ng=8     ; 0.15 V overdrive, saturated at IREF of 0.3 V
+XOUT  SINK GATE VSS VSS sg13_lv_nmos w=80u l=2u ng=8     ; copy of XIN
+RSRC  SINK VSS 5meg
+CSRC  SINK VSS 2p
 .ends reference
 
 * ---- driver input mirror --------------------------------------------------

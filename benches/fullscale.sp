@@ -42,9 +42,9 @@ VALOAD ALOADS 0 {vdd}
 .control
 set num_threads=1
 let supply = @vdd[dc]
-let ideal = 100u*63/64
 
 * ---- 0.45 V, 0.55 V and VDD - 0.25 V at the pin -----------------------------
+* Full scale is 63/64 of the current that the reference sink really takes at each point.
 * The forcing source is corrected for the drop across 100 Ohm, so the pin itself sits at
 * each voltage.
 let pins = vector(3)
@@ -59,8 +59,9 @@ while k lt 3
   alter vout = force + 100*(-i(vout))
   op
   let pin = v(iout)
-  let fs_error_pct = 100*(-i(vout)/ideal - 1)
-  print pin fs_error_pct
+  let reference_ua = i(v.xref.vmeas)*1e6
+  let fs_error_pct = 100*(-i(vout)/(i(v.xref.vmeas)*63/64) - 1)
+  print pin reference_ua fs_error_pct
   let k = k + 1
 end
 .endc

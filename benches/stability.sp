@@ -4,7 +4,6 @@ stability: loop gain of every feedback amplifier
 * stability.sp  loop gain and phase margin of the four loops
 * ======================================================================
 
-.include ip/dibble_ladder.spice
 .include benches/fixture.spice
 
 * ---- supplies and reference -------------------------------------------
@@ -33,7 +32,43 @@ RTST TESTS TEST   1k
 RSTB STBS  STROBE 1k
 
 * ---- device, output forced through 100 Ohm and 1 pF of driver input ------------
-XDUT  VDD 0 DVDD IREF D0 D1 D2 D3 D4 D5 PD TEST STROBE IOUT ATEST dibble_ladder
+* The top cell is wired here from its leaf cells, so that a 0 V probe can stand between each
+* loop's sensing pin and the node it senses. Keep it equal to ip/dibble_ladder.spice.
+XIN   DVDD 0 D0 D1 D2 D3 D4 D5 PD TEST DI0 DI1 DI2 DI3 DI4 DI5 PDI TESTI inbuf
+XGB   VDD 0 IREF REF_SENSE VG VBUS VTAIL PDI READY gatebias
+XDRV  VDD 0 VG DI0 DI1 DI2 DI3 DI4 DI5 PDI SWO0 SWO1 SWO2 SWO3 SWO4 SWO5
++     SWD0 SWD1 SWD2 SWD3 SWD4 SWD5 SWT drivers
+XLAD  VDD VG SWO0 SWO1 SWO2 SWO3 SWO4 SWO5 SWD0 SWD1 SWD2 SWD3 SWD4 SWD5 SWT
++     BUS_OUT BUS_DUMP ladder
+XCOL  VDD 0 VG VTAIL VBUS BUS_OUT BUS_DUMP OUT_SENSE DUMP_SENSE TAP CAS_SENSE IOUT_INT PDI collectors
+XMUX  VDD 0 TESTI IOUT_INT IOUT ATEST testmux
+XCIREF  IREF     0   cparasitic c=50f
+XCVG    VG       VDD cparasitic c=300f
+XCVBUS  VBUS     0   cparasitic c=30f
+XCBO    BUS_OUT  0   cparasitic c=200f
+XCBD    BUS_DUMP 0   cparasitic c=200f
+XCIO    IOUT_INT 0   cparasitic c=50f
+XCSO0   SWO0     VDD cparasitic c=15f
+XCSO1   SWO1     VDD cparasitic c=15f
+XCSO2   SWO2     VDD cparasitic c=15f
+XCSO3   SWO3     VDD cparasitic c=15f
+XCSO4   SWO4     VDD cparasitic c=15f
+XCSO5   SWO5     VDD cparasitic c=15f
+XCSD0   SWD0     VDD cparasitic c=15f
+XCSD1   SWD1     VDD cparasitic c=15f
+XCSD2   SWD2     VDD cparasitic c=15f
+XCSD3   SWD3     VDD cparasitic c=15f
+XCSD4   SWD4     VDD cparasitic c=15f
+XCSD5   SWD5     VDD cparasitic c=15f
+XCST    SWT      VDD cparasitic c=15f
+
+* ---- loop probes ------------------------------------------------------------------
+* A short in DC; the control block gives one of them an AC amplitude at a time.
+VLREF   IREF     REF_SENSE  DC 0 AC 0
+VLOUT   BUS_OUT  OUT_SENSE  DC 0 AC 0
+VLDUMP  BUS_DUMP DUMP_SENSE DC 0 AC 0
+VLCAS   TAP      CAS_SENSE  DC 0 AC 0
+
 VOUT  OUTS 0 0.45
 ROUT  OUTS IOUT 100
 CIOUT IOUT 0 1p
@@ -67,34 +102,34 @@ while k lt 3
     alter vout = pins[j]
     let loop = 0
     while loop lt 4
-      alter @v.xdut.xgb.vloop_ref[acmag] = 0
-      alter @v.xdut.xcol.vloop_out[acmag] = 0
-      alter @v.xdut.xcol.vloop_dump[acmag] = 0
-      alter @v.xdut.xcol.vloop_cas[acmag] = 0
+      alter @vlref[acmag] = 0
+      alter @vlout[acmag] = 0
+      alter @vldump[acmag] = 0
+      alter @vlcas[acmag] = 0
       if loop eq 0
-        alter @v.xdut.xgb.vloop_ref[acmag] = 1
+        alter @vlref[acmag] = 1
       end
       if loop eq 1
-        alter @v.xdut.xcol.vloop_out[acmag] = 1
+        alter @vlout[acmag] = 1
       end
       if loop eq 2
-        alter @v.xdut.xcol.vloop_dump[acmag] = 1
+        alter @vldump[acmag] = 1
       end
       if loop eq 3
-        alter @v.xdut.xcol.vloop_cas[acmag] = 1
+        alter @vlcas[acmag] = 1
       end
       ac dec 20 1k 2g
       if loop eq 0
-        let gain = -v(iref)/v(xdut.xgb.ref_sense)
+        let gain = -v(iref)/v(ref_sense)
       end
       if loop eq 1
-        let gain = -v(xdut.bus_out)/v(xdut.xcol.out_sense)
+        let gain = -v(bus_out)/v(out_sense)
       end
       if loop eq 2
-        let gain = -v(xdut.bus_dump)/v(xdut.xcol.dump_sense)
+        let gain = -v(bus_dump)/v(dump_sense)
       end
       if loop eq 3
-        let gain = -v(xdut.xcol.tap)/v(xdut.xcol.cas_sense)
+        let gain = -v(tap)/v(cas_sense)
       end
       let gain_db = db(gain)
       let phase = cph(gain)*180/pi
@@ -115,10 +150,14 @@ while k lt 3
   let k = k + 1
 end
 
-* ---- auxamp tail saturation margins, VSD less VSDsat ---------------------------
+* ---- auxamp tail headroom ------------------------------------------------------
+* Source-drain voltage of each tail less the 0.1 V overdrive that the VTAIL diode is sized
+* for, from node voltages only, because extraction renumbers devices. Below zero the tail
+* is in triode.
 op
-let tail_margin_out = v(xdut.xcol.xamp_out.tails) - v(xdut.xcol.xamp_out.tail) - @n.xdut.xcol.xamp_out.xtail.nsg13_lv_pmos[vdss]
-let tail_margin_dump = v(xdut.xcol.xamp_dump.tails) - v(xdut.xcol.xamp_dump.tail) - @n.xdut.xcol.xamp_dump.xtail.nsg13_lv_pmos[vdss]
-let tail_margin_cas = v(xdut.xcol.xamp_cas.tails) - v(xdut.xcol.xamp_cas.tail) - @n.xdut.xcol.xamp_cas.xtail.nsg13_lv_pmos[vdss]
-print tail_margin_out tail_margin_dump tail_margin_cas
+let vsg_tail = v(vdd) - v(vtail)
+let tail_margin_out = v(vdd) - v(xcol.xamp_out.tail) - 0.1
+let tail_margin_dump = v(vdd) - v(xcol.xamp_dump.tail) - 0.1
+let tail_margin_cas = v(vdd) - v(xcol.xamp_cas.tail) - 0.1
+print vsg_tail tail_margin_out tail_margin_dump tail_margin_cas
 .endc

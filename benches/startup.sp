@@ -17,9 +17,7 @@ VALOAD ALOADS 0 PWL(0 0 100n {vdd})
 
 * ---- reference on before VDD (A) and 1 us after it (B) ------------------------
 XREFA  IREFA 0 reference
-IREFB  IREFB 0 PWL(0 0 1100n 0 1101n 100u)
-RREFB  IREFB 0 5meg
-CREFB  IREFB 0 2p
+XREFB  IREFB 0 reference delay=1100n
 
 * ---- code 63, PD low, pins follow DVDD -----------------------------------------
 RD0  DVDD  D0     1k
@@ -42,23 +40,26 @@ XALOADB ATESTB ALOADS 0 mirror_load
 
 .control
 set num_threads=1
-save i(vloada) i(vloadb) v(xduta.vg) v(xdutb.vg) v(irefa) v(irefb)
+save i(vloada) i(vloadb) i(v.xrefa.vmeas) i(v.xrefb.vmeas) v(xduta.vg) v(xdutb.vg) v(irefa) v(irefb)
 tran 0.2n 2600n 0 0.5n
 
 let lsb = 100u/64
-let ideal = 63*lsb
 let order = 0
 while order lt 2
 
 * ---- final current of each order, which must be 63/64 of the reference within 3 %
   if order eq 0
     let iout = -i(vloada)
+    let isink = i(v.xrefa.vmeas)
     let start = 0
   else
     let iout = -i(vloadb)
+    let isink = i(v.xrefb.vmeas)
     let start = 1100n
   end
   meas tran final avg iout from=2500n to=2600n
+  meas tran reference avg isink from=2500n to=2600n
+  let ideal = reference*63/64
   let final_ua = final*1e6
 
 * ---- last sample outside 1 LSB of final --------------------------------------

@@ -42,13 +42,15 @@ XALOAD ATEST ALOADS 0 mirror_load
 
 .control
 set num_threads=1
-save i(vload) v(xdut.vg) v(iref)
+save i(vload) i(v.xref.vmeas) v(xdut.vg) v(iref)
 tran 0.2n 1700n 0 0.5n
 
 * ---- final current, which must be the reference's 63/64 within 3 % ----------
 let lsb = 100u/64
-let ideal = 63*lsb
 let iout = -i(vload)
+let isink = i(v.xref.vmeas)
+meas tran reference avg isink from=1600n to=1700n
+let ideal = reference*63/64
 wrdata wake.dat iout v(xdut.vg) v(iref)
 meas tran final avg iout from=1600n to=1700n
 meas tran iout_peak max iout from=201n to=1700n

@@ -4,17 +4,12 @@
 
 * OUT rises when INP rises above INN.
 
-.subckt auxamp VDD VSS VTAIL INP INN OUT PD
-
-* power-down inverter
-xinv_p  PDB   PD    VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1  $ logic only
-xinv_n  PDB   PD    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1  $ logic only
+.subckt auxamp VDD VSS VTAIL INP INN OUT
 
 * tail
-* The switch is wide so that its drop stays near 1 mV and the tail keeps the
-* source voltage of the VTAIL diode.
-xsw     TAILS PD    VDD   VDD  sg13_lv_pmos w=10u  l=0.13u ng=2  $ 1 mV drop at 5 uA
-xtail   TAIL  VTAIL TAILS VDD  sg13_lv_pmos w=20u  l=1u    ng=2  $ 1:1 copy of the VTAIL diode, 5 uA
+* The tail follows VTAIL, which falls to zero with the reference, so the amplifier
+* needs no power-down switch of its own.
+xtail   TAIL  VTAIL VDD   VDD  sg13_lv_pmos w=20u  l=1u    ng=2  $ 1:1 copy of the VTAIL diode, 5 uA
 
 * input pair
 xin_p   NP    INP   TAIL  TAIL sg13_lv_pmos w=20u  l=1u    ng=2  $ deep weak inversion for gain, own well
@@ -35,11 +30,5 @@ xfoldlow FX   NN    VSS   VSS  sg13_lv_nmos w=4u   l=3u    ng=1  $ copy of xdnlo
 * source mirror
 xpdio   PG    PG    VDD   VDD  sg13_lv_pmos w=8u   l=2u    ng=2  $ 0.1 V VSDsat at 2.5 uA
 xsrc    OUT   PG    VDD   VDD  sg13_lv_pmos w=8u   l=2u    ng=2  $ output swing to VDD - 0.15 V
-
-* power-down clamps
-xclo    OUT   PD    VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1  $ output low
-xclp    NP    PD    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1  $ sink mirror off
-xcln    NN    PD    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1  $ fold mirror off
-xclg    PG    PDB   VDD   VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1  $ source mirror off
 
 .ends auxamp

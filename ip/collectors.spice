@@ -2,19 +2,19 @@
 * collectors.spice  bus collectors and times-four output mirror
 * ======================================================================
 
-.subckt collectors VDD VSS VG VTAIL VBUS BUS_OUT BUS_DUMP IOUT_INT PD
+.subckt collectors VDD VSS VG VTAIL VBUS BUS_OUT BUS_DUMP OUT_SENSE DUMP_SENSE TAP CAS_SENSE
++ IOUT_INT PD
 
 * ----------------------------------------------------------------------------
 * Output bus collector
 * ----------------------------------------------------------------------------
 
-* Each loop probe is a 0 V source in series with an amplifier's sensing input, where the
-* loop has its one high-impedance point. The stability bench sets its AC amplitude to read
-* the loop gain; it is a short otherwise.
-vloop_out  BUS_OUT  OUT_SENSE DC 0 AC 0
+* Each amplifier senses its bus on a pin of its own (OUT_SENSE, DUMP_SENSE, CAS_SENSE), where
+* the loop has its one high-impedance point. The top cell joins each to its bus, and the
+* stability bench opens the loop there.
 * The amplifiers are never powered down. Their tails follow VTAIL, which
 * is live in PD only while the reference is on and falls to zero with it.
-xamp_out   VDD      VSS      VTAIL    OUT_SENSE VBUS GATE_OUT  VSS auxamp
+xamp_out   VDD      VSS      VTAIL    OUT_SENSE VBUS GATE_OUT  auxamp
 xin_out    BUS_OUT  GATE_OUT VSS      VSS  sg13_lv_nmos w=20u l=2u  ng=4  $ saturated at 0.2 V up to 28 uA, 40 um2 for matching
 xped_out   BUS_OUT  VG       VDD      VDD  sg13_lv_pmos w=3u  l=4u  ng=1  $ ladder unit scaled to 3 uA
 
@@ -46,8 +46,7 @@ xret3      TAP      VG       VDD      VDD  sg13_lv_pmos w=3u  l=4u  ng=1  $ copy
 xret4      TAP      VG       VDD      VDD  sg13_lv_pmos w=3u  l=4u  ng=1  $ copy of xped_out
 
 * regulated cascode
-vloop_cas  TAP      CAS_SENSE DC 0 AC 0
-xamp_cas   VDD      VSS      VTAIL    VBUS     CAS_SENSE GATE_CAS VSS auxamp
+xamp_cas   VDD      VSS      VTAIL    VBUS     CAS_SENSE GATE_CAS auxamp
 xcas       IOUT_INT CAS_GATE TAP      VSS  sg13_lv_nmos w=80u l=0.5u ng=8 $ 0.13 V VDSsat at 98 uA
 xcg        GATE_CAS VSS      cap_cmim w=28u l=28u                       $ 1.2 pF, dominant pole ahead of the amplifier mirror poles
 
@@ -55,8 +54,7 @@ xcg        GATE_CAS VSS      cap_cmim w=28u l=28u                       $ 1.2 pF
 * Dump bus collector
 * ----------------------------------------------------------------------------
 
-vloop_dump BUS_DUMP DUMP_SENSE DC 0 AC 0
-xamp_dump  VDD      VSS      VTAIL    DUMP_SENSE VBUS GATE_DUMP VSS auxamp
+xamp_dump  VDD      VSS      VTAIL    DUMP_SENSE VBUS GATE_DUMP auxamp
 xin_dump   BUS_DUMP GATE_DUMP VSS     VSS  sg13_lv_nmos w=20u l=2u  ng=4  $ same as xin_out so both buses track
 xped_dump  BUS_DUMP VG       VDD      VDD  sg13_lv_pmos w=3u  l=4u  ng=1  $ copy of xped_out
 
@@ -93,13 +91,5 @@ xpre_swd   BUS_DUMP PDB      PRE_DUMP VDD  sg13_lv_pmos w=2u  l=0.13u ng=1 $ on 
 xcas_sw_n  GATE_CAS PDB      CAS_GATE VSS  sg13_lv_nmos w=2u  l=0.13u ng=1 $ transmission gate with xcas_sw_p
 xcas_sw_p  GATE_CAS PD       CAS_GATE VDD  sg13_lv_pmos w=2u  l=0.13u ng=1 $ covers the gate near VDD
 xcas_off   CAS_GATE PD       VSS      VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 $ keeps IOUT at zero in PD
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-xwire_out  BUS_OUT  VSS      cparasitic c=100f
-xwire_dump BUS_DUMP VSS      cparasitic c=100f
-xwire_iout IOUT_INT VSS      cparasitic c=50f
 
 .ends collectors

@@ -9,7 +9,8 @@
 XIN   DVDD VSS D0 D1 D2 D3 D4 D5 PD TEST DI0 DI1 DI2 DI3 DI4 DI5 PDI TESTI inbuf
 
 * ---- gate bias ----------------------------------------------------------
-XGB   VDD VSS IREF VG VBUS VTAIL PDI gatebias
+* Each loop's sensing pin is joined to its node here by a plain net.
+XGB   VDD VSS IREF IREF VG VBUS VTAIL PDI READY gatebias
 
 * ---- switch drivers and ladder ------------------------------------------
 XDRV  VDD VSS VG DI0 DI1 DI2 DI3 DI4 DI5 PDI SWO0 SWO1 SWO2 SWO3 SWO4 SWO5
@@ -18,12 +19,29 @@ XLAD  VDD VG SWO0 SWO1 SWO2 SWO3 SWO4 SWO5 SWD0 SWD1 SWD2 SWD3 SWD4 SWD5 SWT
 +     BUS_OUT BUS_DUMP ladder
 
 * ---- collectors and test mux --------------------------------------------
-XCOL  VDD VSS VG VTAIL VBUS BUS_OUT BUS_DUMP IOUT_INT PDI collectors
+XCOL  VDD VSS VG VTAIL VBUS BUS_OUT BUS_DUMP BUS_OUT BUS_DUMP TAP TAP IOUT_INT PDI collectors
 XMUX  VDD VSS TESTI IOUT_INT IOUT ATEST testmux
 
-* ---- wire loads -----------------------------------------------------------
-* Estimates for the routes between blocks
-XCIREF IREF  VSS cparasitic c=50f
-XCVG   VG    VDD cparasitic c=100f
-XCVBUS VBUS  VSS cparasitic c=30f
+* ---- route loads ------------------------------------------------------------
+* Estimates for the routes between blocks. The wires inside a drawn cell come with its
+* extracted netlist, so these stay here whichever view of a block is simulated.
+XCIREF  IREF     VSS cparasitic c=50f
+XCVG    VG       VDD cparasitic c=300f
+XCVBUS  VBUS     VSS cparasitic c=30f
+XCBO    BUS_OUT  VSS cparasitic c=200f
+XCBD    BUS_DUMP VSS cparasitic c=200f
+XCIO    IOUT_INT VSS cparasitic c=50f
+XCSO0   SWO0     VDD cparasitic c=15f
+XCSO1   SWO1     VDD cparasitic c=15f
+XCSO2   SWO2     VDD cparasitic c=15f
+XCSO3   SWO3     VDD cparasitic c=15f
+XCSO4   SWO4     VDD cparasitic c=15f
+XCSO5   SWO5     VDD cparasitic c=15f
+XCSD0   SWD0     VDD cparasitic c=15f
+XCSD1   SWD1     VDD cparasitic c=15f
+XCSD2   SWD2     VDD cparasitic c=15f
+XCSD3   SWD3     VDD cparasitic c=15f
+XCSD4   SWD4     VDD cparasitic c=15f
+XCSD5   SWD5     VDD cparasitic c=15f
+XCST    SWT      VDD cparasitic c=15f
 .ends dibble_ladder

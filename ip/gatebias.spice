@@ -2,7 +2,7 @@
 * gatebias.spice  replica gate bias, VG driver and references
 * ======================================================================
 
-.subckt gatebias VDD VSS IREF VG VBUS VTAIL PD
+.subckt gatebias VDD VSS IREF REF_SENSE VG VBUS VTAIL PD READY
 
 * --------------------------------------------------------------------------
 * Replica
@@ -58,6 +58,10 @@ xhold_n1     hold_n   set      VSS    VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum 
 xhold_n2     hold_n   join     VSS    VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum logic
 xjoinn_p     join_n   join     VDD    VDD sg13_lv_pmos w=1u   l=0.13u ; minimum logic
 xjoinn_n     join_n   join     VSS    VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum logic
+xready_p     ready_n  join     VDD    VDD sg13_lv_pmos w=1u   l=0.13u ; buffers the latch for READY
+xready_n     ready_n  join     VSS    VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum logic
+xreadyb_p    READY    ready_n  VDD    VDD sg13_lv_pmos w=1u   l=0.13u ; minimum logic
+xreadyb_n    READY    ready_n  VSS    VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum logic
 
 * replica gate switches
 xjoin_sw     VG   join   replica_gate VSS sg13_lv_nmos w=10u l=0.13u ng=2 ; 400 Ohm, it sits inside the loop
@@ -101,10 +105,9 @@ xbias_p2     bias_n   replica_gate bias_mid VDD sg13_lv_pmos w=6u  l=2u         
 xbias_n      bias_n   bias_n       VSS      VSS sg13_lv_nmos w=4u  l=1u ng=4    ; 1.5 uA per finger
 
 * input pair
-* The loop probe is a 0 V source at the one high-impedance point of the replica loop. The
-* stability bench sets its AC amplitude to read the loop gain; it is a short otherwise.
-vloop_ref    IREF       ref_sense DC 0 AC 0
-xinput_ref   sink_gate ref_sense tail tail sg13_lv_pmos w=80u l=0.5u ng=16 ; weak inversion at 24 uA
+* The driver senses IREF on a pin of its own, REF_SENSE, which the top cell joins to IREF.
+* The stability bench opens the replica loop there.
+xinput_ref   sink_gate REF_SENSE tail tail sg13_lv_pmos w=80u l=0.5u ng=16 ; weak inversion at 24 uA
 xinput_fb    fb_load   VG   tail tail sg13_lv_pmos w=80u l=0.5u ng=16 ; matches xinput_ref
 
 * loads

@@ -61,23 +61,4 @@ XDUM1 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
 XDUM2 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
 XDUM3 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
 
-* ---- wire loads ----------------------------------------------------
-* Estimates until the ladder is drawn. Every route runs over the one n-well, so each load
-* returns to VDD.
-XCVG   VG       VDD cparasitic c=200f
-XCBO   BUS_OUT  VDD cparasitic c=100f
-XCBD   BUS_DUMP VDD cparasitic c=100f
-XCSO0  SWO0     VDD cparasitic c=15f
-XCSO1  SWO1     VDD cparasitic c=15f
-XCSO2  SWO2     VDD cparasitic c=15f
-XCSO3  SWO3     VDD cparasitic c=15f
-XCSO4  SWO4     VDD cparasitic c=15f
-XCSO5  SWO5     VDD cparasitic c=15f
-XCSD0  SWD0     VDD cparasitic c=15f
-XCSD1  SWD1     VDD cparasitic c=15f
-XCSD2  SWD2     VDD cparasitic c=15f
-XCSD3  SWD3     VDD cparasitic c=15f
-XCSD4  SWD4     VDD cparasitic c=15f
-XCSD5  SWD5     VDD cparasitic c=15f
-XCST   SWT      VDD cparasitic c=15f
 .ends ladder
