@@ -12,13 +12,21 @@ VDD    VDD    0 {vdd}
 VDVDD  DVDD   0 {dvdd}
 XREF   IREF 0 reference
 
-* ---- code pins, stepped by the control block ----------------------------
-VD0    D0S    0 0
-VD1    D1S    0 0
-VD2    D2S    0 0
-VD3    D3S    0 0
-VD4    D4S    0 0
-VD5    D5S    0 0
+* ---- code pins, swept by a DC analysis ------------------------------------
+* The code is swept in tenths, and each pin moves between its levels over the middle of the
+* step from one code to the next. Every point then starts from a nearby solution, and the
+* join latch keeps the state that the first operating point gave it. The whole codes are
+* the points at every tenth step.
+.func bit(n, weight) {floor(n/weight) - 2*floor(n/(2*weight))}
+.func ramp(f) {min(1, max(0, (f - 0.3)/0.4))}
+.func pin(x, weight) {bit(floor(x), weight) + (bit(floor(x) + 1, weight) - bit(floor(x), weight))*ramp(x - floor(x))}
+VCODE  CODE   0 0
+BD0    D0S    0 V = {dvdd}*pin(v(code), 1)
+BD1    D1S    0 V = {dvdd}*pin(v(code), 2)
+BD2    D2S    0 V = {dvdd}*pin(v(code), 4)
+BD3    D3S    0 V = {dvdd}*pin(v(code), 8)
+BD4    D4S    0 V = {dvdd}*pin(v(code), 16)
+BD5    D5S    0 V = {dvdd}*pin(v(code), 32)
 VPD    PDS    0 0
 VTEST  TESTS  0 0
 VSTB   STBS   0 0
@@ -41,22 +49,25 @@ VALOAD ALOADS 0 {vdd}
 
 .control
 set num_threads=1
-let high = @vdvdd[dc]
+save i(vout) v(xdut.xgb.join) v(vdd)
+dc vcode 0 63 0.1
+let swept = -i(vout)
 let current = vector(64)
-
-* ---- one operating point per code ------------------------------------------
 let code = 0
 while code lt 64
-  alter vd0 = high*(code - 2*floor(code/2))
-  alter vd1 = high*(floor(code/2) - 2*floor(code/4))
-  alter vd2 = high*(floor(code/4) - 2*floor(code/8))
-  alter vd3 = high*(floor(code/8) - 2*floor(code/16))
-  alter vd4 = high*(floor(code/16) - 2*floor(code/32))
-  alter vd5 = high*(floor(code/32) - 2*floor(code/64))
-  op
-  let current[code] = -i(vout)
+  let current[code] = swept[10*code]
   let code = code + 1
 end
+
+* ---- join latch decided at every code ----------------------------------------
+* An operating point that fell back to a transient can leave the latch between its rails,
+* and then the transfer is not the DAC's. Such a run prints a DNL of ten LSB.
+let join_low = minimum(v(xdut.xgb.join))/v(vdd)[0]
+let undecided = 0
+if join_low lt 0.9
+  let undecided = 1
+end
+print join_low
 
 * ---- endpoint-fitted DNL and INL --------------------------------------------
 let lsb = (current[63] - current[0])/63
@@ -84,10 +95,16 @@ while code lt 64
 end
 
 let dnl_lsb = dnl_max
+if undecided gt 0
+  let dnl_lsb = 10
+end
 print dnl_lsb
 let dnl_lsb = dnl_min
 print dnl_lsb
 let inl_lsb = inl_max
+if undecided gt 0
+  let inl_lsb = 10
+end
 print inl_lsb
 let inl_lsb = inl_min
 print inl_lsb

@@ -1,58 +1,82 @@
-powerdown: supply current in power-down, reference off
+powerdown: supply and output current in power-down, reference off and on
 
 * ======================================================================
-* powerdown.sp  VDD current with PD high and the reference off
+* powerdown.sp  deep power-down and standby, codes 0 and 63
 * ======================================================================
 
 .include ip/dibble_ladder.spice
 .include benches/fixture.spice
 .options method=gear reltol=1e-4
 
-* ---- supplies and reference -------------------------------------------
-VDD    VDD    0 {vdd}
-VDVDD  DVDD   0 {dvdd}
-VLOAD  LOADS  0 {vdd}
-VALOAD ALOADS 0 {vdd}
-XREF   IREF 0 reference iref=0
+* ---- supplies, one for each device ---------------------------------------
+VDDOFF  VDDOFF  0 {vdd}
+VDDON   VDDON   0 {vdd}
+VDVDD   DVDD    0 {dvdd}
+VLOADS  LOADS   0 {vdd}
+VALOADS ALOADS  0 {vdd}
+
+* ---- reference off (deep power-down) and on (standby) ------------------------------
+XREFOFF IREFOFF 0 reference iref=0
+XREFON  IREFON  0 reference
 
 * ---- PD high, code 0, then 63 at 1000 ns ------------------------------------------
-VD0    D0S    0 PWL(0 0 1000n 0 1001n {dvdd})
-VD1    D1S    0 PWL(0 0 1000n 0 1001n {dvdd})
-VD2    D2S    0 PWL(0 0 1000n 0 1001n {dvdd})
-VD3    D3S    0 PWL(0 0 1000n 0 1001n {dvdd})
-VD4    D4S    0 PWL(0 0 1000n 0 1001n {dvdd})
-VD5    D5S    0 PWL(0 0 1000n 0 1001n {dvdd})
+VCODE  CODES  0 PWL(0 0 1000n 0 1001n {dvdd})
 VPD    PDS    0 {dvdd}
-VTEST  TESTS  0 0
-VSTB   STBS   0 0
-RD0  D0S   D0     1k
-RD1  D1S   D1     1k
-RD2  D2S   D2     1k
-RD3  D3S   D3     1k
-RD4  D4S   D4     1k
-RD5  D5S   D5     1k
-RPD  PDS   PD     1k
-RTST TESTS TEST   1k
-RSTB STBS  STROBE 1k
+RCODE  CODES  CODE   1k
+RPD    PDS    PD     1k
+RLOW   LOW    0      1k
 
-* ---- device and loads -----------------------------------------------------
-XDUT  VDD 0 DVDD IREF D0 D1 D2 D3 D4 D5 PD TEST STROBE IOUT ATEST dibble_ladder
-XLOAD  IOUT  LOADS  0 mirror_load
-XALOAD ATEST ALOADS 0 mirror_load
+* ---- devices and loads -----------------------------------------------------------
+XOFF VDDOFF 0 DVDD IREFOFF CODE CODE CODE CODE CODE CODE PD LOW LOW IOUTOFF ATESTOFF dibble_ladder
+XON  VDDON  0 DVDD IREFON  CODE CODE CODE CODE CODE CODE PD LOW LOW IOUTON  ATESTON  dibble_ladder
+VIOFF   LOADOFF  LOADS  0
+VION    LOADON   LOADS  0
+VAOFF   ALOADOFF ALOADS 0
+VAON    ALOADON  ALOADS 0
+XLOADOFF  IOUTOFF  LOADOFF  0 mirror_load
+XLOADON   IOUTON   LOADON   0 mirror_load
+XALOADOFF ATESTOFF ALOADOFF 0 mirror_load
+XALOADON  ATESTON  ALOADON  0 mirror_load
 
 .control
 set num_threads=1
-save i(vdd)
+save i(vddoff) i(vddon) i(v.xrefon.vmeas) i(vioff) i(vion) i(vaoff) i(vaon)
 tran 0.5n 2000n 0 2n
 
-* ---- VDD current, settled, at each code ---------------------------------------
+* ---- settled currents at each code -------------------------------------------
 * Taken from a transient, because an operating point that fails silently becomes one and
-* can leave the power-down state undecided.
-let idd = -i(vdd)
-meas tran idd_zero avg idd from=800n to=1000n
-meas tran idd_full avg idd from=1800n to=2000n
-let idd_pd_ua = idd_zero*1e6
-print idd_pd_ua
-let idd_pd_ua = idd_full*1e6
-print idd_pd_ua
+* can leave the power-down state undecided. The standby figure leaves out the reference's
+* own current, which flows from VDD through the replica. Output currents are read in size,
+* whichever way a leakage flows.
+let idd_off = -i(vddoff)
+let idd_standby = -i(vddon) - i(v.xrefon.vmeas)
+let iout_off = -i(vioff)
+let iout_on = -i(vion)
+let iatest_off = -i(vaoff)
+let iatest_on = -i(vaon)
+let starts = vector(2)
+compose starts values 800n 1800n
+let n = 0
+while n lt 2
+  let t1 = starts[n]
+  let t2 = starts[n] + 200n
+  meas tran idd_off_avg avg idd_off from=$&t1 to=$&t2
+  meas tran idd_standby_avg avg idd_standby from=$&t1 to=$&t2
+  meas tran iout_off_avg avg iout_off from=$&t1 to=$&t2
+  meas tran iout_on_avg avg iout_on from=$&t1 to=$&t2
+  meas tran iatest_off_avg avg iatest_off from=$&t1 to=$&t2
+  meas tran iatest_on_avg avg iatest_on from=$&t1 to=$&t2
+  let idd_pd_ua = idd_off_avg*1e6
+  let idd_standby_ua = idd_standby_avg*1e6
+  print idd_pd_ua idd_standby_ua
+  let iout_pd_na = abs(iout_off_avg)*1e9
+  print iout_pd_na
+  let iout_pd_na = abs(iout_on_avg)*1e9
+  print iout_pd_na
+  let iout_pd_na = abs(iatest_off_avg)*1e9
+  print iout_pd_na
+  let iout_pd_na = abs(iatest_on_avg)*1e9
+  print iout_pd_na
+  let n = n + 1
+end
 .endc

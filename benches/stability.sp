@@ -34,7 +34,7 @@ RSTB STBS  STROBE 1k
 * ---- device, output forced through 100 Ohm and 1 pF of driver input ------------
 * The top cell is wired here from its leaf cells, so that a 0 V probe can stand between each
 * loop's sensing pin and the node it senses. Keep it equal to ip/dibble_ladder.spice.
-XIN   DVDD 0 D0 D1 D2 D3 D4 D5 PD TEST DI0 DI1 DI2 DI3 DI4 DI5 PDI TESTI inbuf
+XIN   DVDD VDD 0 D0 D1 D2 D3 D4 D5 PD TEST DI0 DI1 DI2 DI3 DI4 DI5 PDI TESTI inbuf
 XGB   VDD 0 IREF REF_SENSE VG VBUS VTAIL PDI READY gatebias
 XDRV  VDD 0 VG DI0 DI1 DI2 DI3 DI4 DI5 PDI SWO0 SWO1 SWO2 SWO3 SWO4 SWO5
 +     SWD0 SWD1 SWD2 SWD3 SWD4 SWD5 SWT drivers

@@ -59,7 +59,9 @@ while order lt 2
   end
   meas tran final avg iout from=2500n to=2600n
   meas tran reference avg isink from=2500n to=2600n
+  meas tran peak max iout from=0 to=2600n
   let ideal = reference*63/64
+  let overshoot_lsb = (peak - final)/lsb
   let final_ua = final*1e6
 
 * ---- last sample outside 1 LSB of final --------------------------------------
@@ -80,7 +82,7 @@ while order lt 2
   if k eq count - 1
     let settle_ns = 10000
   end
-  print order final_ua settle_ns
+  print order final_ua settle_ns overshoot_lsb
   let order = order + 1
 end
 .endc

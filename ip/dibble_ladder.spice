@@ -4,9 +4,9 @@
 
 .subckt dibble_ladder VDD VSS DVDD IREF D0 D1 D2 D3 D4 D5 PD TEST STROBE IOUT ATEST
 
-* ---- input buffers ------------------------------------------------------
+* ---- input buffers and level shifters -----------------------------------
 * STROBE is reserved for the test-mode sequencer and is not connected in this netlist.
-XIN   DVDD VSS D0 D1 D2 D3 D4 D5 PD TEST DI0 DI1 DI2 DI3 DI4 DI5 PDI TESTI inbuf
+XIN   DVDD VDD VSS D0 D1 D2 D3 D4 D5 PD TEST DI0 DI1 DI2 DI3 DI4 DI5 PDI TESTI inbuf
 
 * ---- gate bias ----------------------------------------------------------
 * Each loop's sensing pin is joined to its node here by a plain net.
