@@ -7,7 +7,10 @@ BENCH  ?= whole
 CORNER ?= tt
 JOBS   ?= $(shell nproc)
 
-.PHONY: all sim signoff unit test plots clean
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+CELLS   := ladder
+
+.PHONY: all sim signoff layout unit test plots clean
 
 all: test
 
@@ -16,8 +19,14 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ---- the whole sign-off ----------------------------------------------------
-signoff:
+signoff: layout
 	signoff run $(CONFIG) -j $(JOBS)
+
+# ---- drawn cells, one klayout.db script each ---------------------------------
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py ip/%.spice
+	$(KLAYOUT) $<
 
 # ---- tests -------------------------------------------------------------------
 unit:

@@ -55,29 +55,29 @@ XTU   AT      VG    N0   VDD sg13_lv_pmos w=12u l=2u ng=2   ; upper unit of 2R
 XTL   BUS_DUMP SWT  AT   VDD sg13_lv_pmos w=12u l=2.04u ng=2   ; lower unit, always on
 
 * ---- dummies -------------------------------------------------------
-* Edge units of the array, every terminal on VDD
-XDUM0 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
-XDUM1 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
-XDUM2 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
-XDUM3 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
-
-* ---- wire loads ----------------------------------------------------
-* Estimates until the ladder is drawn. Every route runs over the one n-well, so each load
-* returns to VDD.
-XCVG   VG       VDD cparasitic c=200f
-XCBO   BUS_OUT  VDD cparasitic c=100f
-XCBD   BUS_DUMP VDD cparasitic c=100f
-XCSO0  SWO0     VDD cparasitic c=15f
-XCSO1  SWO1     VDD cparasitic c=15f
-XCSO2  SWO2     VDD cparasitic c=15f
-XCSO3  SWO3     VDD cparasitic c=15f
-XCSO4  SWO4     VDD cparasitic c=15f
-XCSO5  SWO5     VDD cparasitic c=15f
-XCSD0  SWD0     VDD cparasitic c=15f
-XCSD1  SWD1     VDD cparasitic c=15f
-XCSD2  SWD2     VDD cparasitic c=15f
-XCSD3  SWD3     VDD cparasitic c=15f
-XCSD4  SWD4     VDD cparasitic c=15f
-XCSD5  SWD5     VDD cparasitic c=15f
-XCST   SWT      VDD cparasitic c=15f
+* The ring of 24 edge units around the array, every terminal on VDD
+XDUM0  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM1  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM2  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM3  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM4  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM5  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM6  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM7  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM8  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM9  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM10 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM11 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM12 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM13 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM14 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM15 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM16 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM17 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM18 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM19 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM20 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM21 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM22 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM23 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
 .ends ladder
