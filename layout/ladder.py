@@ -50,7 +50,7 @@ GATE_TRACKS = [
 ]
 
 # ---- metal3 verticals --------------------------------------------------------------
-# Net, x from the centre line (um), rows joined, and the edge that carries its pin
+# Net, x from the centre line (um), rows joined (0 is the top row), edge of its pin
 VERTICALS = [
     ("A2",       -13.2, [2, 5],          None),
     ("N2",       -10.8, [2, 4],          None),
@@ -78,6 +78,8 @@ VERTICALS = [
 PIN_SIDE = {"SWO": "left", "SWT": "left", "SWD": "right"}
 
 # ---- pitches (um) ---------------------------------------------------------------------
+# N-well ties run above the rows in TAPS_ABOVE and below the last row. The two inside the
+# array keep every P+ area within 20 um of a tie (LU.a).
 PITCH_X     = 6.0
 PITCH_Y     = 8.0
 TAP_ROOM    = 2.6

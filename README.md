@@ -63,11 +63,15 @@ the design is not signed off.
 
 ## Commands
 
-All set-up is done by these two commands, run from the project's root:
+All set-up is done by these commands, run from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | runs `signoff run signoff/dibble_ladder.toml`, the whole sign-off |
+| `make layout` | draws the ladder from layout/ladder.py into build/gds/ladder.gds |
+| `make signoff` | draws the layout and runs `signoff run signoff/dibble_ladder.toml`, the whole sign-off |
 | `make test` | runs the project's tests and the whole sign-off; this is the test command of CI |
 
-While designing, `make sim BENCH=step CORNER=tt` runs one bench at one corner.
+While designing, `make sim BENCH=step CORNER=tt` runs one bench at one corner. The drawn
+ladder has its own configuration, which `signoff run signoff/ladder.toml` runs with DRC, LVS,
+extraction and its bit-weight row, and `python3 layout/picture.py` redraws its unit map in
+doc/img/ladder.png.
