@@ -20,6 +20,7 @@ sim:
 
 # ---- the whole sign-off ----------------------------------------------------
 signoff: layout
+	signoff run signoff/ladder.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 # ---- drawn cells, one klayout.db script each ---------------------------------

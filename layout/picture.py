@@ -72,7 +72,7 @@ def main():
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("ladder: legs 5 to 0, T termination, grey dummies, dark n-well ties", fontsize=8)
+    axes.set_title("ladder: legs 5 to 0, T termination,\ngrey dummies, dark n-well ties", fontsize=8)
     figure.tight_layout()
     png.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png)

@@ -68,7 +68,7 @@ All set-up is done by these commands, run from the project's root:
 | Command | What it does |
 |---|---|
 | `make layout` | draws the ladder from layout/ladder.py into build/gds/ladder.gds |
-| `make signoff` | draws the layout and runs `signoff run signoff/dibble_ladder.toml`, the whole sign-off |
+| `make signoff` | draws the layout, signs off the ladder alone (signoff/ladder.toml) and runs `signoff run signoff/dibble_ladder.toml`, the whole sign-off |
 | `make test` | runs the project's tests and the whole sign-off; this is the test command of CI |
 
 While designing, `make sim BENCH=step CORNER=tt` runs one bench at one corner. The drawn
