@@ -4,25 +4,20 @@
 
 * ---- reference ----------------------------------------------------------
 * The transceiver's reference is an nMOS mirror output on a supply of its own, so before VDD
-* is up it cannot pull IREF below VSS the way an ideal current source does. The bench's own
-* regulation (BGATE) holds the input device at the output's drain voltage, which stands for
-* a precision sink with 0.2 V of compliance, and turns the output off with the input.
-* 5 MOhm and 2 pF stand for its source impedance. VMEAS reads the whole current taken from
-* the pin, which full scale is judged against. A delay turns the mirror's input on late.
+* is up it cannot pull IREF below VSS the way an ideal current source does. Its input diode
+* sits near 0.5 V, the middle of the range that IREF takes over the corners, and the long
+* channel keeps the output within about 2 % over that range. 5 MOhm and 2 pF stand for its
+* source impedance. VMEAS reads the whole current taken from the pin, which full scale is
+* judged against. A delay turns the mirror's input on late.
 .subckt reference IREF VSS iref=100u delay=0
 .param start = {delay > 0 ? 0 : iref}
 VMEAS IREF SINK 0
 VSUP  SUPPLY VSS 1.2
-IIN   SUPPLY FEED PWL(0 {start} {delay+1p} {start} {delay+1n} {iref})
-VIN   FEED  INPUT 0
-CIN   INPUT VSS 1p
-RIN   INPUT VSS 100meg
-XIN   INPUT GATE VSS VSS sg13_lv_nmos w=40u l=2u ng=4    ; 80 um2, 0.3 % matching
-XOUT  SINK  GATE VSS VSS sg13_lv_nmos w=40u l=2u ng=4    ; copy of XIN
-BGATE GATE  VSS V = min(1.2, max(0, 0.5 + 20*(v(INPUT) - v(SINK)))) * min(1, max(0, i(VIN)/1u))
-RGATE GATE  VSS 1meg
-RSRC  SINK  VSS 5meg
-CSRC  SINK  VSS 2p
+IIN   SUPPLY GATE PWL(0 {start} {delay+1p} {start} {delay+1n} {iref})
+XIN   GATE GATE VSS VSS sg13_lv_nmos w=40u l=8u ng=4     ; 320 um2, 0.2 % matching
+XOUT  SINK GATE VSS VSS sg13_lv_nmos w=40u l=8u ng=4     ; copy of XIN
+RSRC  SINK VSS 5meg
+CSRC  SINK VSS 2p
 .ends reference
 
 * ---- driver input mirror --------------------------------------------------

@@ -42,15 +42,17 @@ XALOAD ATEST ALOADS 0 mirror_load
 
 .control
 set num_threads=1
-save i(vload) v(xdut.vg) v(iref)
+save i(vload) i(v.xref.vmeas) v(xdut.vg) v(iref)
 tran 0.1n 800n 0 0.2n
 
-* ---- final current, which must be code 32 within 3 % -------------------------
-let lsb = 100u/64
+* ---- final current, which must be code 32 of the reference within 3 % ----------
 let iout = -i(vload)
+let isink = i(v.xref.vmeas)
 let vg = v(xdut.vg)
 wrdata step.dat iout vg
 meas tran final avg iout from=750n to=800n
+meas tran reference avg isink from=750n to=800n
+let lsb = reference/64
 meas tran before avg iout from=250n to=300n
 meas tran vg_final avg vg from=750n to=800n
 meas tran vg_40ns find vg at=340n
