@@ -2,11 +2,13 @@
 # Makefile  benches, sign-off and tests of dibble-ladder
 # ======================================================================
 
-CONFIG := signoff/dibble_ladder.toml
+CONFIG  := signoff/dibble_ladder.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH  ?= whole
 CORNER ?= tt
 JOBS   ?= $(shell nproc)
 
+PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CELLS   := ladder
 
@@ -15,13 +17,16 @@ CELLS   := ladder
 all: test
 
 # ---- one bench at one corner, while designing ----------------------------
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# ---- the whole sign-off ----------------------------------------------------
+# ---- the whole sign-off, every configuration -------------------------------
+# Each configuration runs even when one before it fails, and the target fails if any did.
 signoff: layout
-	signoff run signoff/ladder.toml -j $(JOBS)
-	signoff run $(CONFIG) -j $(JOBS)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
 
 # ---- drawn cells, one klayout.db script each ---------------------------------
 layout: $(CELLS:%=build/gds/%.gds)

@@ -40,15 +40,16 @@ XALOADON  ATESTON  ALOADON  0 mirror_load
 
 .control
 set num_threads=1
-save i(vddoff) i(vddon) i(v.xrefon.vmeas) i(vioff) i(vion) i(vaoff) i(vaon)
+save i(vddoff) i(vddon) i(v.xrefoff.vmeas) i(v.xrefon.vmeas) i(vioff) i(vion) i(vaoff) i(vaon)
 tran 0.5n 2000n 0 2n
 
 * ---- settled currents at each code -------------------------------------------
 * Taken from a transient, because an operating point that fails silently becomes one and
-* can leave the power-down state undecided. The standby figure leaves out the reference's
-* own current, which flows from VDD through the replica. Output currents are read in size,
-* whichever way a leakage flows.
-let idd_off = -i(vddoff)
+* can leave the power-down state undecided. Both supply figures leave out the current that
+* flows from VDD through the replica into the reference sink: its 100 uA in standby, and the
+* leakage of its 320 um2 output device (up to 1 uA at ff_hot) with the reference off. Output
+* currents are read in size, whichever way a leakage flows.
+let idd_off = -i(vddoff) - i(v.xrefoff.vmeas)
 let idd_standby = -i(vddon) - i(v.xrefon.vmeas)
 let iout_off = -i(vioff)
 let iout_on = -i(vion)
