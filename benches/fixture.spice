@@ -13,7 +13,8 @@
 .param start = {delay > 0 ? 0 : iref}
 VMEAS IREF SINK 0
 VSUP  SUPPLY VSS 1.2
-IIN   SUPPLY GATE PWL(0 {start} {delay+1p} {start} {delay+1n} {iref})
+IIN   SUPPLY GATE DC {start}
+ILATE SUPPLY GATE PWL(0 0 {delay+1p} 0 {delay+1n} {iref - start})
 XIN   GATE GATE VSS VSS sg13_lv_nmos w=40u l=8u ng=4     ; 320 um2, 0.2 % matching
 XOUT  SINK GATE VSS VSS sg13_lv_nmos w=40u l=8u ng=4     ; copy of XIN
 RSRC  SINK VSS 5meg

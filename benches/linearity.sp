@@ -13,14 +13,22 @@ VDVDD  DVDD   0 {dvdd}
 XREF   IREF 0 reference
 
 * ---- code pins, swept by a DC analysis ------------------------------------
-* The code is swept in tenths, and each pin moves between its levels over the middle of the
+* The code is swept in twentieths, and each pin moves between its levels over the middle of the
 * step from one code to the next. Every point then starts from a nearby solution, and the
 * join latch keeps the state that the first operating point gave it. The whole codes are
-* the points at every tenth step.
+* the points at every twentieth step.
 .func bit(n, weight) {floor(n/weight) - 2*floor(n/(2*weight))}
 .func ramp(f) {min(1, max(0, (f - 0.3)/0.4))}
 .func pin(x, weight) {bit(floor(x), weight) + (bit(floor(x) + 1, weight) - bit(floor(x), weight))*ramp(x - floor(x))}
 VCODE  CODE   0 0
+
+* ---- first point in the working state --------------------------------------------
+* With a transistor reference sink, VG at VDD and IREF near VSS also solve the DC equations,
+* since the start-up device acts only in a transient. These nodesets start the first point
+* near the working VG, which runs from 0.37 V at 1.08 V to 0.72 V at 1.32 V.
+.nodeset v(xdut.vg)={0.37 + 1.46*(vdd - 1.08)} v(iref)={0.37 + 1.46*(vdd - 1.08)}
+.nodeset v(xdut.xgb.replica_gate)={0.37 + 1.46*(vdd - 1.08)} v(xdut.xgb.join)={vdd}
+
 BD0    D0S    0 V = {dvdd}*pin(v(code), 1)
 BD1    D1S    0 V = {dvdd}*pin(v(code), 2)
 BD2    D2S    0 V = {dvdd}*pin(v(code), 4)
@@ -49,21 +57,28 @@ VALOAD ALOADS 0 {vdd}
 
 .control
 set num_threads=1
-save i(vout) v(xdut.xgb.join) v(vdd)
-dc vcode 0 63 0.1
+save i(vout) v(xdut.xgb.join) v(vdd) v(code)
+* The stop lies a little past 63, so that rounding of the step cannot drop the last code.
+dc vcode 0 63.02 0.05
 let swept = -i(vout)
+let sweep = v(code)
 let current = vector(64)
+let misplaced = 0
 let code = 0
 while code lt 64
-  let current[code] = swept[10*code]
+  let current[code] = swept[20*code]
+  if abs(sweep[20*code] - code) gt 0.01
+    let misplaced = 1
+  end
   let code = code + 1
 end
 
 * ---- join latch decided at every code ----------------------------------------
 * An operating point that fell back to a transient can leave the latch between its rails,
-* and then the transfer is not the DAC's. Such a run prints a DNL of ten LSB.
+* and then the transfer is not the DAC's. Such a run, or one whose sweep points do not land on
+* the whole codes, prints a DNL and INL of ten LSB.
 let join_low = minimum(v(xdut.xgb.join))/v(vdd)[0]
-let undecided = 0
+let undecided = misplaced
 if join_low lt 0.9
   let undecided = 1
 end

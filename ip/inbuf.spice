@@ -1,60 +1,45 @@
 * ======================================================================
-* inbuf.spice  input buffers on DVDD, level shifters into VDD
+* inbuf.spice  input level shifters from DVDD into VDD
 * ======================================================================
 
 * Test mode overrides power-down, so PDI is PD and not TEST.
 .subckt inbuf DVDD VDD VSS D0 D1 D2 D3 D4 D5 PD TEST DI0 DI1 DI2 DI3 DI4 DI5 PDI TESTI
 
-* ---- code, low without DVDD -----------------------------------------------
-XB0 DVDD VDD VSS D0 DI0 inbuf_shifter_low
-XB1 DVDD VDD VSS D1 DI1 inbuf_shifter_low
-XB2 DVDD VDD VSS D2 DI2 inbuf_shifter_low
-XB3 DVDD VDD VSS D3 DI3 inbuf_shifter_low
-XB4 DVDD VDD VSS D4 DI4 inbuf_shifter_low
-XB5 DVDD VDD VSS D5 DI5 inbuf_shifter_low
-
-* ---- test, low without DVDD ------------------------------------------------
-XBT DVDD VDD VSS TEST TESTI inbuf_shifter_low
+* ---- code and test, low without DVDD --------------------------------------------
+XB0 VDD VSS D0   DI0   inbuf_shifter
+XB1 VDD VSS D1   DI1   inbuf_shifter
+XB2 VDD VSS D2   DI2   inbuf_shifter
+XB3 VDD VSS D3   DI3   inbuf_shifter
+XB4 VDD VSS D4   DI4   inbuf_shifter
+XB5 VDD VSS D5   DI5   inbuf_shifter
+XBT VDD VSS TEST TESTI inbuf_shifter
 
 * ---- power-down, held off in test mode, high without DVDD -------------------
+* PDB is low for power-down, so a DVDD that is missing reads as power-down.
 XPIN  PDN  PD   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-XPIP  PDN  PD   DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1
-XNRA  PDL  PDN  VSS  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
-XNRB  PDL  TEST VSS  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
-XNRC  PDL  PDN  NRM  DVDD sg13_lv_pmos w=2u l=0.13u ng=1
-XNRD  NRM  TEST DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=1
-XBP DVDD VDD VSS PDL PDI inbuf_shifter_high
+XPIP  PDN  PD   DVDD DVDD sg13_lv_pmos w=1u   l=0.13u ng=1
+XNRA  PDL  PDN  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XNRB  PDL  TEST VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XNRC  PDL  PDN  NRM  DVDD sg13_lv_pmos w=2u   l=0.13u ng=1
+XNRD  NRM  TEST DVDD DVDD sg13_lv_pmos w=2u   l=0.13u ng=1
+XPBN  PDB  PDL  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPBP  PDB  PDL  DVDD DVDD sg13_lv_pmos w=1u   l=0.13u ng=1
+XBP VDD VSS PDB PDS inbuf_shifter
+XPN   PDI  PDS  VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XPP   PDI  PDS  VDD  VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
 .ends inbuf
 
 * ----------------------------------------------------------------------
-* Level shifter from DVDD to VDD, resolved low or high without DVDD
+* Level shifter from DVDD into VDD, Y follows A
 * ----------------------------------------------------------------------
-* The cross-coupled pull-ups are long and narrow so that a DVDD of 1.08 V overrides them at
-* a VDD of 1.32 V, and every gate in the VDD domain swings rail to rail. With DVDD at zero
-* neither input device conducts and the latch would keep whatever state it powered up in, so
-* a long leaker, weaker than the pull-ups, sets the safe state. The leaker also leads the DC
-* solver into the right state: without it the operating point of the whole DAC did not
-* converge. It fights a pull-up only in the other state.
-.subckt inbuf_shifter_low DVDD VDD VSS A Y
-XAN   AB  A   VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XAP   AB  A   DVDD DVDD sg13_lv_pmos w=1u    l=0.13u ng=1
-XSN   LB  A   VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1   ; input side
-XSNB  L   AB  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1   ; complement side
-XSP   LB  L   VDD  VDD  sg13_lv_pmos w=0.3u  l=0.5u  ng=1   ; weak cross-coupled pull-up
-XSPB  L   LB  VDD  VDD  sg13_lv_pmos w=0.3u  l=0.5u  ng=1   ; weak cross-coupled pull-up
-XLEAK L   VDD VSS  VSS  sg13_lv_nmos w=0.15u l=10u   ng=1   ; Y low without DVDD
-XYN   Y   LB  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
-XYP   Y   LB  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u ng=1
-.ends inbuf_shifter_low
-
-.subckt inbuf_shifter_high DVDD VDD VSS A Y
-XAN   AB  A   VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XAP   AB  A   DVDD DVDD sg13_lv_pmos w=1u    l=0.13u ng=1
-XSN   LB  A   VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1   ; input side
-XSNB  L   AB  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1   ; complement side
-XSP   LB  L   VDD  VDD  sg13_lv_pmos w=0.3u  l=0.5u  ng=1   ; weak cross-coupled pull-up
-XSPB  L   LB  VDD  VDD  sg13_lv_pmos w=0.3u  l=0.5u  ng=1   ; weak cross-coupled pull-up
-XLEAK LB  VDD VSS  VSS  sg13_lv_nmos w=0.15u l=10u   ng=1   ; Y high without DVDD
-XYN   Y   LB  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
-XYP   Y   LB  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u ng=1
-.ends inbuf_shifter_high
+* A at DVDD can sit up to 0.24 V below VDD, so the first stage's pull-up is one long, narrow
+* pMOS that leaks little with its gate there, against a strong nMOS. A stack of two left a
+* floating node between them that the DC solver could not resolve at 0 C. The second
+* stage sees a rail-to-rail input. There is no latch, so the operating point stays easy for
+* the DC solver, and a missing DVDD leaves A low and Y low.
+.subckt inbuf_shifter VDD VSS A Y
+XUP   X    A   VDD  VDD  sg13_lv_pmos w=0.3u l=2u    ng=1   ; weak pull-up
+XDN   X    A   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XYN   Y    X   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XYP   Y    X   VDD  VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+.ends inbuf_shifter
