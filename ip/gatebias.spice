@@ -133,15 +133,15 @@ xload_ref_d  sink_gate sink_gate VSS VSS sg13_lv_nmos w=2u l=0.2u ng=2 ; short, 
 xload_fb_d   fb_load   fb_load   VSS VSS sg13_lv_nmos w=2u l=0.2u ng=2 ; matches xload_ref_d
 
 * class-AB output
-xsink        VG          sink_gate   sink_source VSS sg13_lv_nmos w=80u l=0.2u  ng=80 ; 40 diode copies, 170 uA idle, 0.6 mA peak
+xsink        VG          sink_gate   sink_source VSS sg13_lv_nmos w=88u l=0.2u  ng=88 ; 44 diode copies, 185 uA idle, 0.7 mA peak
 xsink_en     sink_source pd_n        VSS         VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; 30 Ohm, stacks the sink off in PD
 xlevel       source_gate fb_load     VSS         VSS sg13_lv_nmos w=2u  l=0.2u  ng=2  ; one diode copy, more at its higher drain
-xsource_d    source_gate source_gate VDD         VDD sg13_lv_pmos w=4u  l=0.2u  ng=4  ; one twentieth of xsource
-xsource      VG          source_gate VDD         VDD sg13_lv_pmos w=80u l=0.2u  ng=80 ; 170 uA idle, pairs with xsink
+xsource_d    source_gate source_gate VDD         VDD sg13_lv_pmos w=4u  l=0.2u  ng=4  ; one 22nd of xsource
+xsource      VG          source_gate VDD         VDD sg13_lv_pmos w=88u l=0.2u  ng=88 ; 185 uA idle, pairs with xsink
 
 * source keep-alive
 * While VG slews down the feedback side is cut off. Two bias fingers keep
-* xsource at about 70 uA, so source_gate waits near its working level and
+* xsource at about 75 uA, so source_gate waits near its working level and
 * the source catches VG without undershoot. The same floor keeps the
 * class-AB idle up whatever the load mismatch.
 xkeep        source_gate bias_n      keep_source VSS sg13_lv_nmos w=2u   l=1u ng=2    ; two bias fingers, 3.5 uA
