@@ -4,16 +4,18 @@
 
 * ---- reference ----------------------------------------------------------
 * The transceiver's reference is an nMOS mirror output on a supply of its own, so before VDD
-* is up it cannot pull IREF below VSS the way an ideal current source does. 5 MOhm and 2 pF
-* stand for its source impedance. VMEAS reads the whole current taken from the pin, which is
-* the current that full scale is judged against. A delay turns the mirror's input on late.
+* is up it cannot pull IREF below VSS the way an ideal current source does. Its input diode
+* sits near 0.5 V, the middle of the range that IREF takes over the corners, and the long
+* channel keeps the output within about 2 % over that range. 5 MOhm and 2 pF stand for its
+* source impedance. VMEAS reads the whole current taken from the pin, which full scale is
+* judged against. A delay turns the mirror's input on late.
 .subckt reference IREF VSS iref=100u delay=0
 .param start = {delay > 0 ? 0 : iref}
 VMEAS IREF SINK 0
 VSUP  SUPPLY VSS 1.2
 IIN   SUPPLY GATE PWL(0 {start} {delay+1p} {start} {delay+1n} {iref})
-XIN   GATE GATE VSS VSS sg13_lv_nmos w=80u l=2u ng=8     ; 0.15 V overdrive, saturated at IREF of 0.3 V
-XOUT  SINK GATE VSS VSS sg13_lv_nmos w=80u l=2u ng=8     ; copy of XIN
+XIN   GATE GATE VSS VSS sg13_lv_nmos w=40u l=8u ng=4     ; 320 um2, 0.2 % matching
+XOUT  SINK GATE VSS VSS sg13_lv_nmos w=40u l=8u ng=4     ; copy of XIN
 RSRC  SINK VSS 5meg
 CSRC  SINK VSS 2p
 .ends reference

@@ -55,10 +55,29 @@ XTU   AT      VG    N0   VDD sg13_lv_pmos w=12u l=2u ng=2   ; upper unit of 2R
 XTL   BUS_DUMP SWT  AT   VDD sg13_lv_pmos w=12u l=2.04u ng=2   ; lower unit, always on
 
 * ---- dummies -------------------------------------------------------
-* Edge units of the array, every terminal on VDD
-XDUM0 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
-XDUM1 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
-XDUM2 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
-XDUM3 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
-
+* The ring of 24 edge units around the array, every terminal on VDD
+XDUM0  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM1  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM2  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM3  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM4  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM5  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM6  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM7  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM8  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM9  VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM10 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM11 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM12 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM13 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM14 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM15 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM16 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM17 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM18 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM19 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM20 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM21 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM22 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+XDUM23 VDD VDD VDD VDD sg13_lv_pmos w=12u l=2u ng=2
 .ends ladder
