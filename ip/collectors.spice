@@ -16,7 +16,8 @@
 * The pedestals hang on VTAIL, which stays live in PD while the reference is on. The bus
 * loops then rest at their code-0 level in standby and need no standby current of their own.
 xamp_out   VDD      VSS      VTAIL    OUT_SENSE VBUS GATE_OUT  auxamp
-xin_out    BUS_OUT  GATE_OUT VSS      VSS  sg13_lv_nmos w=20u l=2u  ng=4  $ saturated at 0.2 V up to 28 uA, 40 um2 for matching
+xin_out    BUS_OUT  GATE_OUT SRC_IN   VSS  sg13_lv_nmos w=20u l=2u  ng=4  $ saturated at 0.2 V up to 28 uA, 40 um2 for matching
+xsw_in     SRC_IN   VDD      VSS      VSS  sg13_lv_nmos w=10u l=0.13u ng=2 $ copy of the output source switches, always on
 xped_out   BUS_OUT  VTAIL    VDD      VDD  sg13_lv_pmos w=30u l=2u  ng=3  $ 0.75 of the VTAIL diode, about 4 uA
 
 * Miller compensation
@@ -36,10 +37,21 @@ xmir_sw_p  GATE_FLT PD       GATE_MIR VDD  sg13_lv_pmos w=2u  l=0.13u ng=1 $ tra
 xmir_off   GATE_MIR PD       VSS      VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 $ output devices off in PD
 
 * output devices
-xmir1      TAP      GATE_MIR VSS      VSS  sg13_lv_nmos w=20u l=2u  ng=4  $ copy of xin_out
-xmir2      TAP      GATE_MIR VSS      VSS  sg13_lv_nmos w=20u l=2u  ng=4  $ copy of xin_out
-xmir3      TAP      GATE_MIR VSS      VSS  sg13_lv_nmos w=20u l=2u  ng=4  $ copy of xin_out
-xmir4      TAP      GATE_MIR VSS      VSS  sg13_lv_nmos w=20u l=2u  ng=4  $ copy of xin_out
+xmir1      TAP      GATE_MIR SRC1     VSS  sg13_lv_nmos w=20u l=2u  ng=4  $ copy of xin_out
+xmir2      TAP      GATE_MIR SRC2     VSS  sg13_lv_nmos w=20u l=2u  ng=4  $ copy of xin_out
+xmir3      TAP      GATE_MIR SRC3     VSS  sg13_lv_nmos w=20u l=2u  ng=4  $ copy of xin_out
+xmir4      TAP      GATE_MIR SRC4     VSS  sg13_lv_nmos w=20u l=2u  ng=4  $ copy of xin_out
+
+* source switches
+* With the gate at VSS an output device still leaks about 0.2 uA at 105 C, and the cascode
+* above it as much again, all of it drawn from IOUT. In PD each source is opened, so the
+* device sits at a negative VGS, and TAP is lifted (by the returns in standby, by xtap_up in
+* deep power-down), which turns the cascode off as well.
+xsw1       SRC1     PDB      VSS      VSS  sg13_lv_nmos w=10u l=0.13u ng=2 $ 2 mV at 25 uA, the halo keeps it tight
+xsw2       SRC2     PDB      VSS      VSS  sg13_lv_nmos w=10u l=0.13u ng=2 $ copy of xsw1
+xsw3       SRC3     PDB      VSS      VSS  sg13_lv_nmos w=10u l=0.13u ng=2 $ copy of xsw1
+xsw4       SRC4     PDB      VSS      VSS  sg13_lv_nmos w=10u l=0.13u ng=2 $ copy of xsw1
+xtap_up    TAP      LIVE     VDD      VDD  sg13_lv_pmos w=0.15u l=20u ng=1 $ weak, only the leakage of the open stack
 
 * pedestal return
 xret1      TAP      VTAIL    VDD      VDD  sg13_lv_pmos w=22u l=2u  ng=3  $ 22/30 of xped_out, four leave 4.4 uA in the cascode
@@ -72,6 +84,10 @@ xcg        GATE_CAS VSS      cap_cmim w=37u l=37u                       $ 2 pF, 
 xpre_sw_n  GATE_CAS PD       GATE_DUMP VSS sg13_lv_nmos w=1u  l=0.13u ng=1 $ preset in PD only
 xpre_sw_p  GATE_CAS PDB      GATE_DUMP VDD sg13_lv_pmos w=1u  l=0.13u ng=1 $ transmission gate with xpre_sw_n
 
+* In deep power-down GATE_DUMP has no tail behind it and rests near 0.13 V, where the wide
+* cascode leaks into IOUT at 105 C. Both gates are then pulled to VSS.
+xdeep      GATE_CAS LIVEB    VSS      VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 $ gate charge only
+
 * ----------------------------------------------------------------------------
 * Dump bus collector
 * ----------------------------------------------------------------------------
@@ -88,7 +104,21 @@ xrz_dump   ZC_DUMP  BUS_DUMP VSS      rppd w=0.5u l=30u                 $ same a
 * Power-down complement
 * ----------------------------------------------------------------------------
 
-xpd_inv_p  PDB      PD       VDD      VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic only
-xpd_inv_n  PDB      PD       VSS      VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic only
+xpd_inv_p  PDB      PD       VDD      VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 $ drives the four source switches in about 1 ns
+xpd_inv_n  PDB      PD       VSS      VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 $ pairs with xpd_inv_p
+
+* ----------------------------------------------------------------------------
+* VTAIL keeper
+* ----------------------------------------------------------------------------
+
+* With the reference off nothing drives VTAIL, which then floats about 0.15 V below VDD and
+* leaves every tail, pedestal and return leaking. LIVE stays high while the VTAIL diode
+* carries current. When it falls, a weak pull-up holds VTAIL at VDD, and the VTAIL sink
+* overrides it as soon as the reference returns.
+xlive      LIVE     VTAIL    VDD      VDD  sg13_lv_pmos w=2u    l=1u  ng=1 $ 1/20 of the VTAIL diode
+xlive_ld   LIVE     VDD      VSS      VSS  sg13_lv_nmos w=0.15u l=40u ng=1 $ under 0.1 uA, beaten by xlive at any live VTAIL
+xkeeper    VTAIL    LIVE     VDD      VDD  sg13_lv_pmos w=0.15u l=3u  ng=1 $ 2 uA at most, below the 5.5 uA VTAIL sink
+xlive_inv_p LIVEB   LIVE     VDD      VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 $ logic only
+xlive_inv_n LIVEB   LIVE     VSS      VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 $ logic only
 
 .ends collectors
