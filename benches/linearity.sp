@@ -23,11 +23,8 @@ XREF   IREF 0 reference
 VCODE  CODE   0 0
 
 * ---- first point in the working state --------------------------------------------
-* With a transistor reference sink, VG at VDD and IREF near VSS also solve the DC equations,
-* since the start-up device acts only in a transient. These nodesets start the first point
-* near the working VG, which runs from 0.37 V at 1.08 V to 0.72 V at 1.32 V.
-.nodeset v(xdut.vg)={0.37 + 1.46*(vdd - 1.08)} v(iref)={0.37 + 1.46*(vdd - 1.08)}
-.nodeset v(xdut.xgb.replica_gate)={0.37 + 1.46*(vdd - 1.08)} v(xdut.xgb.join)={vdd}
+.nodeset v(xdut.vg)={vg_start} v(iref)={vg_start}
+.nodeset v(xdut.xgb.replica_gate)={vg_start} v(xdut.xgb.join)={vdd}
 
 BD0    D0S    0 V = {dvdd}*pin(v(code), 1)
 BD1    D1S    0 V = {dvdd}*pin(v(code), 2)

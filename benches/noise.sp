@@ -41,6 +41,9 @@ ROUT  OUTS IOUT 100 noisy=0
 XALOAD ATEST ALOADS 0 mirror_load
 VALOAD ALOADS 0 {vdd}
 
+* ---- operating point from the working state -------------------------------------
+.nodeset v(xdut.vg)={vg_start} v(iref)={vg_start} v(xdut.xgb.replica_gate)={vg_start} v(xdut.xgb.join)={vdd}
+
 .control
 set num_threads=1
 noise v(iout) vout dec 20 1k 50meg

@@ -38,6 +38,9 @@ XLOADON   IOUTON   LOADON   0 mirror_load
 XALOADOFF ATESTOFF ALOADOFF 0 mirror_load
 XALOADON  ATESTON  ALOADON  0 mirror_load
 
+* ---- operating point from the working state -------------------------------------
+.nodeset v(irefon)={vg_start} v(xon.xgb.replica_gate)={vg_start}
+
 .control
 set num_threads=1
 save i(vddoff) i(vddon) i(v.xrefoff.vmeas) i(v.xrefon.vmeas) i(vioff) i(vion) i(vaoff) i(vaon)

@@ -75,6 +75,9 @@ CIOUT IOUT 0 1p
 XALOAD ATEST ALOADS 0 mirror_load
 VALOAD ALOADS 0 {vdd}
 
+* ---- operating point from the working state -------------------------------------
+.nodeset v(vg)={vg_start} v(iref)={vg_start} v(xgb.replica_gate)={vg_start} v(xgb.join)={vdd}
+
 .control
 set num_threads=1
 let high = @vdvdd[dc]

@@ -25,6 +25,9 @@ XDUT  VDD 0 DVDD IREF CODE CODE CODE CODE CODE CODE LOW LOW LOW IOUT ATEST dibbl
 XLOAD  IOUT  LOADS  0 mirror_load
 XALOAD ATEST ALOADS 0 mirror_load
 
+* ---- operating point from the working state -------------------------------------
+.nodeset v(xdut.vg)={vg_start} v(iref)={vg_start} v(xdut.xgb.replica_gate)={vg_start} v(xdut.xgb.join)={vdd}
+
 .control
 set num_threads=1
 save i(vload) i(v.xref.vmeas) v(xdut.vg) v(xdut.bus_out) v(xdut.bus_dump)

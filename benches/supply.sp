@@ -40,6 +40,9 @@ XDUT  VDD 0 DVDD IREF D0 D1 D2 D3 D4 D5 PD TEST STROBE IOUT ATEST dibble_ladder
 XLOAD  IOUT  LOADS  0 mirror_load
 XALOAD ATEST ALOADS 0 mirror_load
 
+* ---- operating point from the working state -------------------------------------
+.nodeset v(xdut.vg)={vg_start} v(iref)={vg_start} v(xdut.xgb.replica_gate)={vg_start} v(xdut.xgb.join)={vdd}
+
 .control
 set num_threads=1
 save i(vdd) i(vload)

@@ -36,6 +36,11 @@ XALOAD0  ATEST0  ALOADS 0 mirror_load
 XALOAD16 ATEST16 ALOADS 0 mirror_load
 XALOAD63 ATEST63 ALOADS 0 mirror_load
 
+* ---- operating point from the working state -------------------------------------
+.nodeset v(iref0)={vg_start} v(xdut0.xgb.replica_gate)={vg_start}
+.nodeset v(iref16)={vg_start} v(xdut16.xgb.replica_gate)={vg_start}
+.nodeset v(iref63)={vg_start} v(xdut63.xgb.replica_gate)={vg_start}
+
 .control
 set num_threads=1
 save i(vload0) i(vload16) i(vload63) i(v.xref0.vmeas) i(v.xref16.vmeas) i(v.xref63.vmeas)

@@ -34,6 +34,10 @@ XLOADL  IOUTL  LOADSL 0 mirror_load
 XALOADS ATESTS ALOADS 0 mirror_load
 XALOADL ATESTL ALOADS 0 mirror_load
 
+* ---- operating point from the working state -------------------------------------
+.nodeset v(xshort.vg)={vg_start} v(irefs)={vg_start} v(xshort.xgb.replica_gate)={vg_start} v(xshort.xgb.join)={vdd}
+.nodeset v(xlong.vg)={vg_start} v(irefl)={vg_start} v(xlong.xgb.replica_gate)={vg_start} v(xlong.xgb.join)={vdd}
+
 .control
 set num_threads=1
 save i(vis) i(vil) v(xshort.vg) v(xlong.vg)

@@ -44,6 +44,9 @@ VATEST ATESTS 0 0.45
 RATEST ATESTS ATEST 100
 CATEST ATEST 0 100p
 
+* ---- operating point from the working state -------------------------------------
+.nodeset v(xdut.vg)={vg_start} v(iref)={vg_start} v(xdut.xgb.replica_gate)={vg_start} v(xdut.xgb.join)={vdd}
+
 .control
 set num_threads=1
 save i(vload) i(vatest)

@@ -74,3 +74,58 @@ The standby bias of entry 5 raised the power-down current at ff_hot with the ref
 from 0.80 uA to 1.90 uA, against 2 uA. The extra is leakage through the bias branches that
 now have no power-down switch. A weak pull-down on the bias line recovered 0.2 uA but slowed
 wake to 259 ns, so it was left out.
+
+8. Bench reference far from 100 uA
+----------------------------------
+
+The first transistor reference sink was a w=80u l=2u mirror, which runs in weak inversion at
+100 uA. Drain-induced barrier lowering made its output follow IREF, and it sank 109 uA at
+tt and 116 uA at ff_hot (step and wake benches, schematic). Every bench that takes 1 LSB as
+100 uA/64 then failed its 3 % check.
+
+Fix: a w=40u l=8u mirror, whose input diode sits near 0.5 V in the middle of IREF's range.
+It sinks 97.7 to 102.3 uA over the corners, and the step, wake, start-up and full-scale
+benches judge the DAC against the current that the sink really takes.
+
+9. Operating point lost to the level shifters
+---------------------------------------------
+
+Cross-coupled level shifters from DVDD into VDD made the whole DAC's operating point fail to
+converge (dynamic and true gmin stepping, source stepping and the transient fallback all
+failed at tt). A stack of two pull-ups in a ratioed shifter then left a node that floated at
+0 C and stopped the DC sweep at ss_cold.
+
+Fix: each shifter is a ratioed inverter on VDD with one narrow pull-up, driven straight from
+the DVDD-level input, followed by a plain VDD inverter.
+
+10. Skew between the bits at 31 to 32
+-------------------------------------
+
+The first ratioed shifter had a strong pull-down and a weak pull-up, so a falling bit left
+about 1.1 ns after a rising one. At 31 to 32 the MSB joined BUS_OUT before the five lower
+bits left it, IOUT jumped by 2 LSB and the step settled in 49 ns at tt and 54 ns at ff_hot
+(step bench, schematic collectors, extracted ladder).
+
+Fix: the pull-down is made as weak as the pull-up (w=0.3u, l=2u against w=0.3u, l=0.5u),
+which matches the delays within 0.15 ns. The step settles in 4.1 ns at tt and 17.8 ns at
+ff_hot.
+
+11. Power-down inverted in the shifted path
+-------------------------------------------
+
+When PD moved behind a shifter, the DVDD gate in front of it kept its NOR form while the
+stage after the shifter inverted once more, so the DAC sat in power-down with PD low. The
+linearity sweep caught it, printing a full scale of 1.3 nA at every sample.
+
+Fix: an inverter on DVDD makes PDB low for power-down, and a missing DVDD reads as
+power-down as intended.
+
+12. A second DC solution with a transistor reference
+----------------------------------------------------
+
+With an ideal reference, VG at VDD could not solve the DC equations. A transistor sink can
+rest near VSS, and VG at VDD with IREF low became a second solution that the start-up
+device only leaves in a transient. The linearity sweep found it on some seeds.
+
+Fix: the linearity bench starts its first point from nodesets near the working VG and with
+the join latch set, and it prints ten LSB whenever the latch ends up anywhere but set.
