@@ -19,8 +19,9 @@ XREF0   IREF0  0 reference
 XREF16  IREF16 0 reference
 XREF63  IREF63 0 reference
 
-* ---- PD falls at 200 ns; code pins tied through 1 kOhm -----------------------
-VPD    PDS    0 PWL(0 {dvdd} 200n {dvdd} 201n 0)
+* ---- awake, PD high from 300 ns, PD falls at 1000 ns; code pins through 1 kOhm ------------
+* The devices start awake, so that standby is entered as it is in use.
+VPD    PDS    0 PWL(0 0 300n 0 301n {dvdd} 1000n {dvdd} 1001n 0)
 RPD    PDS    PD     1k
 RHIGH  DVDD   HIGH   1k
 RLOW   LOW    0      1k
@@ -37,15 +38,15 @@ XALOAD16 ATEST16 ALOADS 0 mirror_load
 XALOAD63 ATEST63 ALOADS 0 mirror_load
 
 * ---- operating point from the working state -------------------------------------
-.nodeset v(iref0)={vg_start} v(xdut0.xgb.replica_gate)={vg_start}
-.nodeset v(iref16)={vg_start} v(xdut16.xgb.replica_gate)={vg_start}
-.nodeset v(iref63)={vg_start} v(xdut63.xgb.replica_gate)={vg_start}
+.nodeset v(xdut0.vg)={vg_start} v(iref0)={vg_start} v(xdut0.xgb.replica_gate)={vg_start} v(xdut0.xgb.join)={vdd}
+.nodeset v(xdut16.vg)={vg_start} v(iref16)={vg_start} v(xdut16.xgb.replica_gate)={vg_start} v(xdut16.xgb.join)={vdd}
+.nodeset v(xdut63.vg)={vg_start} v(iref63)={vg_start} v(xdut63.xgb.replica_gate)={vg_start} v(xdut63.xgb.join)={vdd}
 
 .control
 set num_threads=1
 save i(vload0) i(vload16) i(vload63) i(v.xref0.vmeas) i(v.xref16.vmeas) i(v.xref63.vmeas)
 + v(xdut63.vg) v(iref63) v(xdut0.vg)
-tran 0.2n 1700n 0 0.5n
+tran 0.2n 2500n 0 0.5n
 
 let lsb = 100u/64
 let codes = vector(3)
@@ -73,9 +74,9 @@ while n lt 3
   end
 
 * ---- final current against code/64 of the reference ------------------------------
-  meas tran final avg iout from=1600n to=1700n
-  meas tran reference avg isink from=1600n to=1700n
-  meas tran peak max iout from=201n to=1700n
+  meas tran final avg iout from=2400n to=2500n
+  meas tran reference avg isink from=2400n to=2500n
+  meas tran peak max iout from=1001n to=2500n
   let ideal = reference*codes[n]/64
   let final_ua = final*1e6
   let peak_ua = peak*1e6
@@ -93,7 +94,10 @@ while n lt 3
     end
     let k = k - 1
   end
-  let settle_all[n] = (time[k] - 200n)*1e9
+  let settle_all[n] = (time[k] - 1000n)*1e9
+  if settle_all[n] lt 0
+    let settle_all[n] = 0
+  end
   let tolerance = 0.03*ideal
   if tolerance lt 1.5*lsb
     let tolerance = 1.5*lsb
