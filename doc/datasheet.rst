@@ -23,13 +23,14 @@ drain voltage whichever bus it steers to.
 -------
 
 The pins of the top cell dibble_ladder are listed below. Every digital input is CMOS at DVDD
-levels.
+levels and enters the VDD domain through a level shifter. With DVDD missing the shifters
+read PD high and the code and TEST low.
 
 =========  =========  ===================================================================
 Pin        Direction  Function
 =========  =========  ===================================================================
 VDD, VSS   supply     analog supply 1.08 to 1.32 V, ground
-DVDD       supply     digital supply, equal to VDD
+DVDD       supply     digital supply 1.08 to 1.32 V, independent of VDD
 IREF       input      100 uA sunk from this pin by the reference source, pin near VG
 D0 to D5   input      code, D5 is the MSB
 PD         input      high for power-down
@@ -53,16 +54,25 @@ code within 50 ns.
 3.2 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-PD high clamps VG to VDD, turns off the VG driver and the output cascode and pulls every
-switch gate to VDD. The replica stays diode-connected on its own node, so a reference that
-stays on keeps IREF at its working level. The bus loops then keep running on a standby
-current taken from the reference, so their gates stay near the code-63 level. When PD falls
-the driver's sink pulls VG down until it meets the replica's level, and a latch then joins
-the replica gate to VG again. With the reference off every bias falls to zero.
+Power-down is entered with PD high and TEST low. It has two states, set by the reference.
 
-IOUT peaks at up to 2.3 times full scale for 10 to 15 ns after PD falls (section 4). The
-driver that IOUT feeds must tolerate that until the fix noted in doc/design_review.rst
-(finding W2) is made.
+==================  ==========================  ==============================================
+State               Condition                   What runs
+==================  ==========================  ==============================================
+active              PD low or TEST high         everything
+standby             PD high, reference on       replica, driver bias, VBUS, VTAIL and the bus
+                                                loops at their code-0 level
+deep power-down     PD high, reference off      leakage only, VTAIL held at VDD
+==================  ==========================  ==============================================
+
+In both power-down states VG is clamped to VDD, every switch gate sits at VDD, the output
+mirror's sources are open and the cascode is off, so IOUT and ATEST sink at most 2 nA
+(section 4). When PD falls the driver's boosted sink pulls VG down until its detector sees
+the replica level, and the replica gate joins VG about 10 ns later.
+
+IOUT passes its final value by up to 12.9 LSB at ss_cold after PD falls and by up to 21.6 LSB
+at start-up at ff_hot (section 4). The driver that IOUT feeds must tolerate that until the
+rows wake_overshoot and startup_overshoot are met.
 
 3.3 Start-up
 ~~~~~~~~~~~~
@@ -76,16 +86,19 @@ and restarts the precharge, so the loop comes up without a PD edge.
 
 TEST high holds the DAC awake and steers IOUT_INT to ATEST through a transmission gate. The
 IOUT gate is then open. Until the test-mode sequencer is built, the code pins drive the ladder
-directly in test mode too.
+directly in test mode too. A tester that forces ATEST at 0.45 V through 100 Ohm and 100 pF
+must wait 270 ns after a code change before it reads, which the whole bench does.
 
 4. Electrical characteristics
 -----------------------------
 
-The figures below come from the schematic (no layout is drawn yet), from the sign-off run
-``signoff run signoff/dibble_ladder.toml`` made on these sources on 2026-12-23, which ended
-SIGNOFF OPEN with only the model, sequencer and flow rows open. Corners are tt (1.2 V,
-27 C), ss_cold (1.08 V, 0 C, slow passives) and ff_hot (1.32 V, 105 C, fast passives), and
-rows with mismatch take ten fixed-seed samples at each corner.
+The figures below come from the sign-off run ``signoff run signoff/dibble_ladder.toml -j 8``
+made on these sources on 2026-12-24, which ended SIGNOFF FAIL before signoff/pending was
+written and SIGNOFF OPEN with it. Every top-level bench simulates the extracted ladder
+(build/gds/ladder.gds, extracted by the sign-off) and the schematics of every other block,
+which the sign-off reports as "on the schematic". Corners are tt (1.2 V, 27 C), ss_cold
+(1.08 V, 0 C, slow passives) and ff_hot (1.32 V, 105 C, fast passives), and rows with
+mismatch take their fixed-seed samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -98,73 +111,73 @@ rows with mismatch take ten fixed-seed samples at each corner.
      - Status
    * - DNL over all 64 codes, extracted ladder, fixed-seed mismatch run
      - at least -0.5, at most 0.5
-     - -0.23095
+     - not measured
      - LSB
-     - ff_hot sample 6
-     - met on the schematic
+     - -
+     - not measured
    * - endpoint INL over all 64 codes, extracted ladder, fixed-seed mismatch run
      - at least -0.75, at most 0.75
-     - -0.26543
+     - not measured
      - LSB
-     - ss_cold sample 5
-     - met on the schematic
+     - -
+     - not measured
    * - from PD falling to IOUT at code 63 within 1 LSB of final
      - at most 200
-     - 152.88
+     - 197.64
      - ns
      - ss_cold
      - met on the schematic
    * - code 31 to 32, from the code edge to IOUT within 0.5 LSB of final
      - at most 50
-     - 29.205
+     - 36.095
      - ns
-     - ff_hot
+     - ss_cold
      - met on the schematic
    * - IOUT at code 63 against 63/64 of the reference, untrimmed, at output 0.45 V and VDD - 0.25 V
      - at least -3, at most 3
-     - 2.7923
+     - not measured
      - %
-     - ff_hot sample 1
-     - met on the schematic
+     - -
+     - not measured
    * - analog supply current from VDD, IOUT excluded, at codes 0 and 63
      - at most 500
-     - 327.19
+     - 486.96
      - uA
      - tt
      - met on the schematic
    * - supply current from VDD in power-down with the reference off, at codes 0 and 63
      - at most 2
-     - 1.8962
+     - 1.241
      - uA
      - ff_hot
      - met on the schematic
    * - output current noise, 1 kHz to 50 MHz, rms, estimated from .noise
      - at most 0.1
-     - 0.06808
+     - 0.091463
      - LSB
-     - ss_cold
+     - tt
      - met on the schematic (stretch)
    * - whole circuit with its logic, settled IOUT at each stepped code against code times 1.5625 uA
      - at least -1.5, at most 1.5
-     - -0.85072
+     - 0.45905
      - LSB
      - tt
      - met on the schematic
    * - whole circuit with its logic, settled IOUT at each stepped code against code times 1.5625 uA
      - at least -3, at most 3
-     - 1.1564
+     - 2.5706
      - LSB
-     - ff_hot
+     - ss_cold
      - met on the schematic
    * - loop phase margin of each feedback amplifier, at codes 0, 32 and 63 and output 0.45 V and VDD - 0.25 V
      - at least 60
-     - 65.5
+     - 64.677
      - deg
-     - ff_hot
+     - tt
      - met on the schematic
    * - gate-bias loop from power-on, reference before and after VDD, to IOUT at code 63 within 1 LSB of final
      - at most 1000
-     - 539.58
+     - 507.14
      - ns
      - ss_cold
      - met on the schematic
@@ -172,46 +185,115 @@ rows with mismatch take ten fixed-seed samples at each corner.
      - at most 0.1
      - not measured
      - LSB
-     - not measured
+     - -
      - not measured
    * - self-checking bench of the test-mode sequencer against its model
      - at most 0
      - not measured
      - count
-     - not measured
+     - -
      - not measured
    * - outputs that are unknown after reset, in Icarus
      - at most 0
      - not measured
      - count
-     - not measured
+     - -
      - not measured
    * - routing, DRC and antenna violations of the sequencer after the stock flow
      - at most 0
      - not measured
      - count
-     - not measured
+     - -
      - not measured
    * - worst setup and hold slack at the slow and fast corners with a 5% derate
      - at least 0
      - not measured
      - ns
+     - -
      - not measured
+   * - from PD falling to IOUT within 1 LSB of final, at codes 0, 16 and 63
+     - at most 200
+     - 197.64
+     - ns
+     - ss_cold
+     - met on the schematic
+   * - IOUT above its final value after PD falls, at codes 0, 16 and 63
+     - at most 3
+     - 12.858
+     - LSB
+     - ss_cold
+     - missed on the schematic
+   * - IOUT above its final value at power-on, reference before and after VDD
+     - at most 3
+     - 21.58
+     - LSB
+     - ff_hot
+     - missed on the schematic
+   * - code 0 to 63 and 63 to 0, from the code edge to IOUT within 0.5 LSB of final
+     - at most 200
+     - 239.03
+     - ns
+     - ff_hot
+     - missed on the schematic
+   * - IOUT and ATEST in power-down, reference off and on, at codes 0 and 63
+     - at most 156
+     - 1.9731
+     - nA
+     - ff_hot
+     - met on the schematic
+   * - code 31 to 32 settling on fixed mismatch seeds
+     - at most 50
      - not measured
+     - ns
+     - -
+     - not measured
+   * - wake at codes 0, 16 and 63 on fixed mismatch seeds
+     - at most 200
+     - 2000
+     - ns
+     - tt sample 2
+     - missed on the schematic
+   * - phase margin of every loop on fixed mismatch seeds
+     - at least 60
+     - 62.269
+     - deg
+     - ss_cold sample 1
+     - met on the schematic
+   * - supply current in power-down with the reference off, DVDD at 1.08 V and VDD at 1.32 V
+     - at most 2
+     - 1.5721
+     - uA
+     - ff_hot dvdd=1.08
+     - met on the schematic
+   * - whole circuit with DVDD at 1.08 V and VDD at 1.32 V
+     - at least -3, at most 3
+     - 2.2831
+     - LSB
+     - ff_hot dvdd=1.08
+     - met on the schematic
+   * - LU.b and wide-metal spacing violations of the drawn cells, by the project's own script
+     - at most 0
+     - 0
+     - count
+     - tt
+     - met
+   * - supply current in standby beyond the reference, PD high and the reference on
+     - at most 40
+     - 99.363
+     - uA
+     - tt
+     - missed on the schematic (stretch)
 
-Further figures of the same run, read from the bench logs, are listed below.
+DNL and INL are not measured because one of the 30 runs (tt, sample 9) stopped in its DC
+sweep. The other 29 runs of the same sign-off run give DNL within -0.15 to +0.16 LSB and
+INL within -0.22 to +0.12 LSB on the extracted ladder. Full scale lies within -2.60 to
++3.31 % on the 28 runs that found their operating point, and misses at ff_hot sample 8.
+doc/failures.rst, entries 17 and 18, and signoff/pending give the reasons.
 
-================================================  ============  ============  ============
-Figure                                            tt            ss_cold       ff_hot
-================================================  ============  ============  ============
-VG error 40 ns after the 31 to 32 edge (mV)       -0.20         -0.31         -0.20
-Step settling to 0.5 LSB (ns)                     3.5           23.5          29.2
-Start-up, reference before / after VDD (ns)       490 / 336     540 / 458     371 / 258
-Final code-63 current after start-up (uA)         98.34         97.78         99.63
-Wake-up peak IOUT at code 63 (uA)                 not run       148.6         not run
-Auxamp tail saturation margin, BUS_OUT (V)        0.50          0.32          0.71
-Output noise, 1 kHz to 50 MHz (LSB rms)           0.066         0.068         0.061
-================================================  ============  ============  ============
+The drawn ladder alone is signed off by ``signoff run signoff/ladder.toml``, which ended
+SIGNOFF PASS on the same sources: no DRC violation, an LVS match, an area of 2824.7 um2 and
+the one-hot bit weights within -0.094 to +0.080 LSB of 2^k/64 over ten seeds at each corner,
+with both buses held at 0.20 V.
 
 The curves below were drawn by tools/plots.py from the same run (``make plots``).
 
@@ -219,68 +301,77 @@ The curves below were drawn by tools/plots.py from the same run (``make plots``)
 .. image:: img/step.png
 .. image:: img/wake.png
 
-The ngspice operating point of the linearity bench converged only through ngspice's
-transient fallback in some ss_cold samples. Their figures agree with the other
-samples, but the fallback can leave the join latch of the gate bias undecided, so those
-figures are only as good as that latch.
-
 5. Blocks
 ---------
 
-Each block is one hand-written SPICE subcircuit in ip/, listed below with its device count.
+Each block is one hand-written SPICE subcircuit in ip/, listed below.
 
-============  =============================================================  =======
-Block         Function                                                       Devices
-============  =============================================================  =======
-inbuf         input buffers on DVDD, PD held off in test mode                10
-gatebias      replica, VG driver, clamp, precharge latch, start-up, VBUS,   79
-              VTAIL, 35 pF of VG decoupling
-drivers       switch gate drivers between VDD and VG                         21
-ladder        25 units, 4 dummies and wire loads                             29
-auxamp        pMOS-input current-mirror amplifier with power-down            18
-collectors    output and dump collectors, x4 mirror, regulated cascode       13
-testmux       transmission gates to IOUT and ATEST                           6
-============  =============================================================  =======
+============  ===============================================================
+Block         Function
+============  ===============================================================
+inbuf         ratioed level shifters from DVDD into VDD, PD held off in test
+              mode
+gatebias      replica, class-AB VG driver with boosted precharge, clamp, join
+              latch and delay, start-up, VBUS, VTAIL, 35 pF of VG decoupling
+drivers       switch gate drivers between VDD and VG
+ladder        25 units and a ring of 24 dummies, drawn in layout/ladder.py
+auxamp        pMOS-input current-mirror amplifier
+collectors    output and dump collectors, x4 mirror with source switches,
+              regulated cascode, VTAIL keeper
+testmux       transmission gates to IOUT and ATEST
+============  ===============================================================
 
 The lower units of the ladder (switches and the termination's lower unit) are l=2.04u, 40 nm
 longer than the others, to cancel the channel-length modulation that otherwise gives
 +0.17 LSB of systematic DNL at the major carry.
 
-6. Verification
+6. Layout
+---------
+
+layout/ladder.py draws the ladder from the kit's PCells into build/gds/ladder.gds
+(``make layout``). The 25 units sit in a 7 by 7 array inside a ring of dummies, with the
+MSB legs crossed about the centre, the switch pairs mirrored about the centre column and the
+two bus straps forced to equal length. The cell is 43.06 by 65.60 um. tools/rules.py checks
+LU.b and the wide-metal spacing rules on it and finds no violation, and the planted fault
+tests/faults/wide_bus_strap.patch, bus straps drawn 0.76 um wide, makes that row fail.
+
+.. image:: img/ladder.png
+
+7. Verification
 ---------------
 
-Each bench is a plain ngspice deck in benches/. The reference is 100 uA in parallel with
-5 MOhm and 2 pF, every digital input reaches its pin through 1 kOhm with 1 ns edges, and IOUT
-and ATEST are loaded by a diode-connected pMOS (w=40u l=0.5u) with 1 pF that stands for the
-driver's input mirror. DC benches force IOUT through 100 Ohm.
+Each bench is a plain ngspice deck in benches/. The reference is an nMOS mirror on its own
+supply with 5 MOhm and 2 pF, and full scale, wake, step and start-up are judged against the
+current it really sinks. Every digital input reaches its pin through 1 kOhm with 1 ns edges.
+IOUT is loaded by a diode-connected pMOS (w=40u l=0.5u) with 1 pF that stands for the
+driver's input mirror, and ATEST is forced as a tester does.
 
 ==========  =======================================================================
 Bench       What it runs
 ==========  =======================================================================
-linearity   64 operating points, DNL and endpoint INL, output at VDD/2
+linearity   DC sweep of the code in twentieths, DNL and endpoint INL
 fullscale   code 63 with the pin at 0.45 V, 0.55 V and VDD - 0.25 V
-wake        PD falls at code 63 with the reference on, settling and peak IOUT
+wake        standby entered from operation, then PD falls at codes 0, 16 and 63
 step        code 31 to 32, settling and the VG error 40 ns after the edge
+stepfs      code 0 to 63 and back
 supply      VDD current at codes 0 and 63, from a transient
-powerdown   VDD current with PD high and the reference off, from a transient
+powerdown   deep power-down and standby side by side, supply and output currents
 noise       .noise at code 63, integrated from 1 kHz to 50 MHz
-whole       codes 0 to 63 stepped, then one-hot codes and 63 read at ATEST
-stability   loop gain of the four loops through 0 V probes, codes 0, 32 and 63,
-            output 0.45 V and VDD - 0.25 V, and the auxamp tail margin
+whole       codes stepped every 300 ns, then one-hot codes and 63 read at ATEST
+stability   loop gain of the four loops, probes placed between the leaf cells
 startup     VDD ramp with PD low, reference before VDD and 1 us after it
+rules       tools/rules.py on the drawn cells
 ==========  =======================================================================
 
-The wake and start-up benches require the final code-63 current to lie within 3 % of
-98.44 uA and otherwise print ten times the limit, so a DAC that stays off cannot pass.
+The crossings of the specification's ranges (fast at 1.08 V, passives opposite to the
+transistors, PD pulses) are recorded in doc/crossings.rst. The planted fault
+tests/faults/driver_polarity.patch swaps the switch pair of bit 3 and must make the
+whole-circuit row fail at tt.
 
-The planted fault tests/faults/driver_polarity.patch swaps the switch pair of bit 3 and must
-make the whole-circuit row fail at tt.
-
-7. Open items
+8. Open items
 -------------
 
-signoff/pending lists every row and part that is not met or not built yet. It holds the
-layouts of the ladder and the collectors with the four rows that must hold
-after extraction, the Python model, the test-mode sequencer with its flow, the planted faults
-that come with those parts and the crossing runs. The current spike at wake-up (finding W2)
-is open but judged by no row.
+signoff/pending lists every row and part that is not met or not built yet, each with its
+best figure. It holds the wake and start-up overshoot, the full-scale step, the mismatch
+seeds that do not converge or settle, the collectors' layout, the Python model, the
+test-mode sequencer with its flow and the planted faults that come with those parts.

@@ -183,4 +183,125 @@ The five cases of the second review are listed below.
      - minor
      - Not fixed yet.
      - powerdown bench
-     - met, 5 % margin
+     - met, 1.24 uA now (V2, V10)
+
+4. Review of the first runs
+---------------------------
+
+The first whole circuit was run again and its netlists were read, which gave the cases
+below. V1 to V8 and V14 were measured on the schematic and V9 to V13 worked by hand from the
+netlists. Each has a covering row or run, and its status is taken from the sign-off run named
+in the datasheet, section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 15 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - After PD falls at code 63, IOUT peaked at 222 uA at ff_hot and settled in 213 ns.
+       Start-up overshot by 27 % at ss_cold.
+     - serious
+     - The standby currents that preset every bus gate to its code-63 level are gone. The
+       pedestals hang on VTAIL, so the bus loops rest at their code-0 level in standby. The
+       VG driver precharges with a boosted tail and joins the replica 10 ns after its
+       detector trips. The cascode gate is preset to GATE_DUMP in power-down.
+     - rows wake_corners, wake_overshoot, startup_overshoot, wake_seeds
+     - listed, 12.9 LSB at wake and 21.6 LSB at start-up
+   * - V2
+     - IOUT sank 3.2 uA in power-down at ff_hot through the leaking 80 um cascode.
+     - serious
+     - The four output devices have source switches that open in power-down, their gates
+       are parted from GATE_OUT and held at VSS, and TAP is lifted so the cascode turns off.
+     - row dark (IOUT and ATEST, reference on and off)
+     - met, 2.0 nA at ff_hot
+   * - V3
+     - The ideal bench reference pulled IREF to -0.62 V before VDD was up.
+     - serious
+     - The reference is an nMOS mirror on its own supply (w=40u l=8u), and full scale, wake,
+       step and start-up are judged against the current that it really sinks.
+     - every bench through benches/fixture.spice
+     - fixed
+   * - V4
+     - The test-mode read of code 1 at ATEST came out 0.85 LSB low because the diode load
+       slewed.
+     - minor
+     - ATEST is forced at 0.45 V through 100 Ohm with 100 pF, as a source-measure unit
+       does, and each code is read 270 ns after its edge.
+     - rows function_typical, function
+     - met, 0.46 LSB at tt
+   * - V5
+     - The 31 to 32 step had a 40 ns tail at ff_hot.
+     - minor
+     - The Miller zero of the bus loops sat below crossover. The loops now run on 2 pF and
+       16 kOhm with a tripled tail, which moves the zero above crossover.
+     - rows step, step_seeds
+     - met, 36.1 ns at ss_cold
+   * - V6
+     - The linearity bench fell back to transient operating points and took most of CI.
+     - minor
+     - One DC sweep of the code in twentieths, each point starting from the last, with the
+       first point started near the working VG. A join latch that is not set prints a DNL
+       of ten LSB.
+     - rows dnl, inl
+     - listed, 1 of 30 runs stops in the sweep
+   * - V7
+     - Standby cost 83 uA beyond the reference at tt.
+     - minor
+     - Not fixed. The tripled auxamp tails run in standby too.
+     - stretch row idd_standby
+     - missed, 99.4 uA (stretch)
+   * - V8
+     - The stability bench probed 0 V sources inside cells that will be drawn.
+     - serious
+     - Every loop senses on a pin of its own (REF_SENSE, OUT_SENSE, DUMP_SENSE, CAS_SENSE
+       with TAP). The top cell joins them with plain nets, and the stability bench wires the
+       leaf cells itself with its probes between them.
+     - row stability
+     - fixed
+   * - V9
+     - At codes 0 and 16, IOUT started from the standby level of about 88 uA at wake.
+     - serious
+     - As V1. The wake bench runs codes 0, 16 and 63 side by side.
+     - rows wake_corners, wake_overshoot
+     - listed with V1
+   * - V10
+     - With DVDD at 1.08 V and VDD at 1.32 V, power-down took 9.4 uA at ff_hot.
+     - serious
+     - Every digital input enters the VDD domain through a ratioed shifter on VDD, and a
+       missing DVDD reads as power-down with the code and TEST low.
+     - rows idd_pd_split, function_split
+     - met, 1.57 uA and 2.28 LSB
+   * - V11
+     - The VG driver's idle current was a 1.6 uA residue that mismatch moves.
+     - serious
+     - The fixed sinks take about three quarters of the half-tail, two bias fingers hold
+       the source at about 75 uA, and the detector trips at 0.65 uA. The lowest load-diode
+       current over ten seeds at ss_cold rose from 0.11 uA to 1.29 uA.
+     - rows step_seeds, wake_seeds, stability_seeds
+     - listed, one seed each for step and wake
+   * - V12
+     - The stability bench read device names that extraction renumbers.
+     - minor
+     - The tail headroom is taken from node voltages against the 0.1 V overdrive the tails
+       are sized for.
+     - row stability
+     - fixed
+   * - V13
+     - The wire loads of the routes between blocks sat inside cells that will be drawn.
+     - minor
+     - Every route estimate moved to the top cell, ip/dibble_ladder.spice.
+     - step and wake benches with the extracted ladder
+     - fixed
+   * - V14
+     - A full-scale step settled in 300 to 350 ns.
+     - serious
+     - The auxamp tails were tripled and the Miller capacitors cut to 2 pF, so the bus loops
+       slew less. Not yet within 200 ns at every corner.
+     - row step_fullscale
+     - listed, 239 ns at ff_hot

@@ -129,3 +129,82 @@ device only leaves in a transient. The linearity sweep found it on some seeds.
 
 Fix: the linearity bench starts its first point from nodesets near the working VG and with
 the join latch set, and it prints ten LSB whenever the latch ends up anywhere but set.
+
+13. Metal2 islands at the ladder's tie vias
+-------------------------------------------
+
+The Metal1-to-Metal3 via stacks on the n-well tie strips of the drawn ladder left Metal2
+islands of 0.058 um2 against the 0.144 um2 minimum area (M2.d, eight hits in the kit's DRC).
+
+Fix: a 0.6 by 0.3 um Metal2 pad at each stack.
+
+14. Unequal bus loads in the drawn ladder
+-----------------------------------------
+
+In two rows a neighbouring track ran beside BUS_OUT but not beside BUS_DUMP, which gave
+BUS_OUT 1.39 fF more to node A2 (extraction of the drawn ladder).
+
+Fix: VDD tracks on both sides of every bus piece. The remaining difference, 17.3 fF on
+BUS_OUT against 18.2 fF on BUS_DUMP, is the termination unit's drain, which sits on
+BUS_DUMP alone.
+
+15. VG driver idle at the mercy of mismatch
+-------------------------------------------
+
+The fixed sinks of the VG driver took 93 % of the half-tail, so each load diode kept 1.6 uA.
+On ten fixed seeds at ss_cold the class-AB idle fell to 9 uA and the wake detector output
+rested at 1.0 V on one seed. Sinks at two thirds of the half-tail cost output conductance
+(3.4 mS) and left VG 2.4 mV off 40 ns after the step. A boost built as a second sink on the
+sink gate slowed that node and made VG undershoot by 16 to 30 mV at wake, and a wider
+driver front end made it undershoot by 4 to 11 mV.
+
+Fix: sinks at about three quarters of the half-tail, an 88-finger class-AB output, two bias
+fingers that hold the source at about 75 uA, a boosted tail that runs until the join latch
+sets, a join delayed by about 10 ns, and a detector threshold of 0.65 uA. The lowest
+load-diode current over the ten seeds rose to 1.29 uA.
+
+16. Leakage in deep power-down through VTAIL
+--------------------------------------------
+
+With the pedestals moved to VTAIL, the reference off left VTAIL floating about 0.15 V below
+VDD, and every VTAIL copy leaked. Power-down at ff_hot rose to 5.7 to 8 uA. The output
+devices also leaked about 0.2 uA each into IOUT at 105 C with their gates at VSS.
+
+Fix: a detector holds VTAIL at VDD while it carries no current, the four output devices get
+source switches that open in power-down, and the cascode gate is pulled to VSS in deep
+power-down. Power-down at ff_hot is 1.24 uA, and IOUT sinks 2.0 nA.
+
+17. Wake and start-up overshoot, first attempts
+-----------------------------------------------
+
+The standby currents of entry 5 are gone, so IOUT no longer starts from a code-63 level at
+wake, but it still passes its final value by up to 12.9 LSB at ss_cold and by 21.6 LSB at
+start-up at ff_hot, against 3 LSB. The cascode amplifier starts while TAP is high and drives
+its gate down, then must slew it back by 0.4 V. The arriving ladder current also lifts
+BUS_OUT by up to 0.2 V, and removing that charge through xin_out is copied four times into
+IOUT through the output loop's Miller zero.
+
+Attempt 1: tripled auxamp tails and a 2 pF Miller capacitor with 16 kOhm. The full-scale
+step improved from 350 ns to 239 ns at worst, and the wake overshoot at code 63 fell to 2.0
+LSB at ff_hot but not at ss_cold. A larger pedestal with a smaller zero resistor settled
+faster but overshot by 9 to 14 LSB, raised the supply to 472 uA and left the output loop
+56 degrees at ff_hot, so it was reverted.
+
+Attempt 2: the cascode gate held at a replica full-scale level, the cascode amplifier and
+the output mirror released about 45 ns after PD falls, and a 12 kOhm zero resistor. At
+ss_cold without mismatch code 63 woke in 183 ns with 4.6 LSB of overshoot. With the release
+taken from READY the stability bench's operating point stopped converging at ss_cold, so
+the change was not kept. A 4 pF capacitor on VBUS against a 30 mV kick cut the dump loop's
+margin at code 0 to 57.8 degrees and was dropped as well.
+
+The rows wake_overshoot, startup_overshoot and step_fullscale stay listed.
+
+18. Operating points that do not converge on some seeds
+-------------------------------------------------------
+
+In the sign-off run of the datasheet, section 4, one of 30 linearity runs (tt, sample 9)
+stopped in its DC sweep at the 55 to 56 transition, two full-scale runs and one step run
+found no operating point, all with "timestep too small" at IREF in ngspice's transient
+fallback. Nodesets near the working VG and a sweep in twentieths cured most runs but not
+these. The rows stay listed until the operating point is made unique, for example by a
+start-up device that acts in DC as well.

@@ -85,3 +85,8 @@ def test_wrdata_empty_fails(tmp_path):
     path.write_text("\n")
     with pytest.raises(plots.BadRecord):
         plots.read_wrdata(path, 1)
+
+
+def test_vector_from_a_dc_plot_skips_the_sweep_column():
+    text = (CASES / "print_table_dc.log").read_text()
+    assert plots.read_vector(text, "current") == pytest.approx([1e-9, 1.5625e-06, 3.125e-06])

@@ -23,18 +23,24 @@ class BadRecord(ValueError):
 
 # ---- ngspice print tables ------------------------------------------------------
 def read_vector(text, name):
-    """The values of vector NAME from an ngspice 'print NAME' table, in index order."""
+    """The values of vector NAME from an ngspice 'print NAME' table, in index order.
+
+    A table printed from a DC plot carries the sweep as a middle column, which is skipped.
+    """
     values = {}
     inside = False
+    columns = 0
     for line in text.splitlines():
         words = line.split()
-        if len(words) == 2 and words[0] == "Index" and words[1] == name:
+        if words and words[0] == "Index" and len(words) in (2, 3) and words[-1] == name:
             inside = True
+            columns = len(words)
             continue
         if not inside or not words or set(line.strip()) == {"-"}:
             continue
-        if len(words) == 2 and re.fullmatch(r"\d+", words[0]) and re.fullmatch(NUMBER, words[1]):
-            values[int(words[0])] = float(words[1])
+        if (len(words) == columns and re.fullmatch(r"\d+", words[0])
+                and all(re.fullmatch(NUMBER, word) for word in words[1:])):
+            values[int(words[0])] = float(words[-1])
         else:
             inside = False
     if not values:
@@ -101,7 +107,7 @@ def draw(run, out):
         dnl, inl = dnl_inl(read_vector((run / "linearity" / f"{corner}_sample_1" / "run.log").read_text(), "current"))
         axes[0].plot(range(1, CODES), dnl, marker=".", label=corner)
         axes[1].plot(range(CODES), inl, marker=".", label=corner)
-    finish(figure, axes, ("DNL (LSB)", "INL (LSB)"), "code", "Linearity, schematic, mismatch sample 1",
+    finish(figure, axes, ("DNL (LSB)", "INL (LSB)"), "code", "Linearity, extracted ladder, mismatch sample 1",
            out / "linearity.png")
 
     figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
@@ -111,18 +117,19 @@ def draw(run, out):
         axes[0].plot(nanoseconds, [i / LSB for i in iout], label=corner)
         axes[1].plot(nanoseconds, [(v - vg[-1]) * 1e3 for v in vg], label=corner)
     axes[1].set_xlim(280, 420)
-    finish(figure, axes, ("IOUT (LSB)", "VG - final (mV)"), "time (ns)", "Code 31 to 32, schematic",
+    finish(figure, axes, ("IOUT (LSB)", "VG - final (mV)"), "time (ns)", "Code 31 to 32, extracted ladder, schematic collectors",
            out / "step.png")
 
     figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    time, (iout, vg, iref) = read_wrdata(run / "wake" / "ss_cold" / "wake.dat", 3)
+    time, (*currents, vg, iref) = read_wrdata(run / "wake" / "ss_cold" / "wake.dat", 5)
     nanoseconds = [t * 1e9 for t in time]
-    axes[0].plot(nanoseconds, [i * 1e6 for i in iout])
-    axes[1].plot(nanoseconds, vg, label="VG")
-    axes[1].plot(nanoseconds, iref, label="IREF")
-    axes[1].set_xlim(150, 600)
-    finish(figure, axes, ("IOUT (uA)", "V"), "time (ns)", "Wake-up at code 63, ss_cold, schematic",
-           out / "wake.png")
+    for code, iout in zip((0, 16, 63), currents):
+        axes[0].plot(nanoseconds, [i * 1e6 for i in iout], label=f"code {code}")
+    axes[1].plot(nanoseconds, vg, label="VG, code 63")
+    axes[1].plot(nanoseconds, iref, label="IREF, code 63")
+    axes[1].set_xlim(950, 1400)
+    finish(figure, axes, ("IOUT (uA)", "V"), "time (ns)",
+           "Wake-up at ss_cold, extracted ladder, schematic collectors", out / "wake.png")
 
 
 if __name__ == "__main__":

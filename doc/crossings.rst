@@ -1,0 +1,52 @@
+Corner crossings
+================
+
+The signed-off corners are tt, ss_cold and ff_hot. The specification's ranges also allow the
+crossings below, where a block can stop working without any signed-off corner showing it.
+Each was run once, outside CI, on the sources of the sign-off run named in the datasheet,
+section 4, with the extracted ladder and the schematic of every other block, and without
+mismatch (``--samples 0``). The corners ss_bcs and ff_wcs are defined in
+crossings/crossings.toml, which stays outside signoff/ so that CI does not run it.
+
+1. Commands
+-----------
+
+The commands below made every figure in section 2.
+
+.. code-block:: sh
+
+   signoff sim crossings/crossings.toml BENCH --corner ff_hot --at vdd=1.08 --at dvdd=1.08 --samples 0
+   signoff sim crossings/crossings.toml BENCH --corner ss_bcs --samples 0
+   signoff sim crossings/crossings.toml BENCH --corner ff_wcs --samples 0
+   signoff sim crossings/crossings.toml wakepulse --corner ff_hot --samples 0
+
+The slow and cold crossing (ss, 1.08 V, 0 C) is the signed-off corner ss_cold itself.
+
+2. Results
+----------
+
+The table below lists each bench at each crossing, from the schematic with the extracted
+ladder.
+
+============================  ====================  ==========  ==========  ==========
+Figure                        Limit                 ff, 1.08 V  ss_bcs      ff_wcs
+                                                    105 C
+============================  ====================  ==========  ==========  ==========
+step settle, 31 to 32         50 ns                 30.6        37.3        25.6
+wake settle, code 63          200 ns                132.4       153.7       171.1
+wake overshoot, worst code    3 LSB                 1.7         11.5        3.9
+full scale, worst of 3 pins   ±3 %                  +0.77       -0.22       +1.05
+power-down, reference off     2 uA                  1.09        not run     not run
+IOUT in power-down            156 nA                0.96        not run     not run
+============================  ====================  ==========  ==========  ==========
+
+The wake bench was also run at ff_hot after a PD pulse from the awake state (wakepulse).
+After a 5 ns pulse IOUT at code 63 is within 1 LSB of final in 89.9 ns with 1.8 LSB of
+overshoot, and after a 1 us pulse in 117.8 ns with 0.8 LSB. Both hold the wake limit of
+200 ns and the overshoot limit of 3 LSB, and both are kept as rows of crossings/crossings.toml
+(wake_after_pulse, overshoot_after_pulse).
+
+Every binding row holds at every crossing. The wake overshoot misses its limit of 3 LSB at
+ss_bcs and ff_wcs as it does at the signed-off corners, so it stays listed in
+signoff/pending with the signed-off figure. No crossing adds a failure that the signed-off
+corners do not already show, so no row was added for a crossing.
