@@ -33,7 +33,6 @@ set num_threads=1
 save i(vload) i(v.xref.vmeas) v(xdut.vg) v(xdut.bus_out) v(xdut.bus_dump)
 tran 0.2n 1300n 0 0.5n
 
-let lsb = 100u/64
 let iout = -i(vload)
 let isink = i(v.xref.vmeas)
 wrdata stepfs.dat iout v(xdut.vg) v(xdut.bus_out) v(xdut.bus_dump)
@@ -51,6 +50,7 @@ while n lt 2
   let t2 = edges[n] + 500n
   meas tran final avg iout from=$&t1 to=$&t2
   meas tran reference avg isink from=$&t1 to=$&t2
+  let lsb = reference/64
   let ideal = reference*codes[n]/64
   let error = abs(iout - final) - 0.5*lsb
   let last = t0
