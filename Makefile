@@ -10,7 +10,7 @@ JOBS   ?= $(shell nproc)
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
-CELLS   := ladder
+CELLS   := ladder collectors
 
 .PHONY: all sim signoff layout unit test plots clean
 
@@ -33,6 +33,8 @@ layout: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py ip/%.spice
 	$(KLAYOUT) $<
+
+build/gds/collectors.gds: ip/auxamp.spice
 
 # ---- tests -------------------------------------------------------------------
 unit:

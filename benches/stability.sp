@@ -156,11 +156,12 @@ end
 * ---- auxamp tail headroom ------------------------------------------------------
 * Source-drain voltage of each tail less the 0.1 V overdrive that the VTAIL diode is sized
 * for, from node voltages only, because extraction renumbers devices. Below zero the tail
-* is in triode.
+* is in triode. The tails are read by their names in the extracted collectors, where each
+* is labelled.
 op
 let vsg_tail = v(vdd) - v(vtail)
-let tail_margin_out = v(vdd) - v(xcol.xamp_out.tail) - 0.1
-let tail_margin_dump = v(vdd) - v(xcol.xamp_dump.tail) - 0.1
-let tail_margin_cas = v(vdd) - v(xcol.xamp_cas.tail) - 0.1
+let tail_margin_out = v(vdd) - v(xcol.xamp_out_tail) - 0.1
+let tail_margin_dump = v(vdd) - v(xcol.xamp_dump_tail) - 0.1
+let tail_margin_cas = v(vdd) - v(xcol.xamp_cas_tail) - 0.1
 print vsg_tail tail_margin_out tail_margin_dump tail_margin_cas
 .endc

@@ -42,6 +42,13 @@ xmir2      TAP      GATE_MIR SRC2     VSS  sg13_lv_nmos w=20u l=2u  ng=4  $ copy
 xmir3      TAP      GATE_MIR SRC3     VSS  sg13_lv_nmos w=20u l=2u  ng=4  $ copy of xin_out
 xmir4      TAP      GATE_MIR SRC4     VSS  sg13_lv_nmos w=20u l=2u  ng=4  $ copy of xin_out
 
+* dummies
+* The ends of the output row and both sides of xin_dump, every terminal on VSS
+xdum1      VSS      VSS      VSS      VSS  sg13_lv_nmos w=10u l=2u  ng=2
+xdum2      VSS      VSS      VSS      VSS  sg13_lv_nmos w=10u l=2u  ng=2
+xdum3      VSS      VSS      VSS      VSS  sg13_lv_nmos w=10u l=2u  ng=2
+xdum4      VSS      VSS      VSS      VSS  sg13_lv_nmos w=10u l=2u  ng=2
+
 * source switches
 * With the gate at VSS an output device still leaks about 0.2 uA at 105 C, and the cascode
 * above it as much again, all of it drawn from IOUT. In PD each source is opened, so the
