@@ -32,10 +32,9 @@ RPD  PDS   PD     1k
 RTST TESTS TEST   1k
 RSTB STBS  STROBE 1k
 
-* ---- device, output forced through 100 Ohm ----------------------------------
+* ---- device, output pin forced ----------------------------------------------
 XDUT  VDD 0 DVDD IREF D0 D1 D2 D3 D4 D5 PD TEST STROBE IOUT ATEST dibble_ladder
-VOUT  OUTS 0 0.45
-ROUT  OUTS IOUT 100
+VOUT  IOUT 0 0.45
 XALOAD ATEST ALOADS 0 mirror_load
 VALOAD ALOADS 0 {vdd}
 
@@ -47,23 +46,21 @@ set num_threads=1
 let supply = @vdd[dc]
 
 * ---- 0.45 V, 0.55 V and VDD - 0.25 V at the pin -----------------------------
-* Full scale is 63/64 of the current that the reference sink really takes at each point.
-* The forcing source is corrected for the drop across 100 Ohm, so the pin itself sits at
-* each voltage.
+* One DC sweep of the pin in 10 mV steps, each point started from the one before, hits all
+* three voltages at every corner. Full scale is 63/64 of the current that the reference sink
+* really takes at each point.
+let stop = supply - 0.25
+dc vout 0.45 $&stop 0.01
 let pins = vector(3)
 let pins[0] = 0.45
 let pins[1] = 0.55
-let pins[2] = supply - 0.25
+let pins[2] = stop
 let k = 0
 while k lt 3
-  let force = pins[k]
-  alter vout = force
-  op
-  alter vout = force + 100*(-i(vout))
-  op
-  let pin = v(iout)
-  let reference_ua = i(v.xref.vmeas)*1e6
-  let fs_error_pct = 100*(-i(vout)/(i(v.xref.vmeas)*63/64) - 1)
+  let index = floor((pins[k] - 0.45)/0.01 + 0.5)
+  let pin = v(iout)[index]
+  let reference_ua = i(v.xref.vmeas)[index]*1e6
+  let fs_error_pct = 100*(-i(vout)[index]/(i(v.xref.vmeas)[index]*63/64) - 1)
   print pin reference_ua fs_error_pct
   let k = k + 1
 end

@@ -122,8 +122,8 @@ xpd_inv_n  PDB      PD       VSS      VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 $ pa
 * leaves every tail, pedestal and return leaking. LIVE stays high while the VTAIL diode
 * carries current. When it falls, a weak pull-up holds VTAIL at VDD, and the VTAIL sink
 * overrides it as soon as the reference returns.
-xlive      LIVE     VTAIL    VDD      VDD  sg13_lv_pmos w=2u    l=1u  ng=1 $ 1/20 of the VTAIL diode
-xlive_ld   LIVE     VDD      VSS      VSS  sg13_lv_nmos w=0.15u l=40u ng=1 $ under 0.1 uA, beaten by xlive at any live VTAIL
+xlive      LIVE     VTAIL    VDD      VDD  sg13_lv_pmos w=4u    l=1u  ng=1 $ 1/10 of the VTAIL diode, twice the load
+xlive_ld   LIVE     VDD      VSS      VSS  sg13_lv_nmos w=0.15u l=40u ng=1 $ 0.4 to 0.6 uA over the corners
 xkeeper    VTAIL    LIVE     VDD      VDD  sg13_lv_pmos w=0.15u l=3u  ng=1 $ 2 uA at most, below the 5.5 uA VTAIL sink
 xlive_inv_p LIVEB   LIVE     VDD      VDD  sg13_lv_pmos w=0.5u  l=0.13u ng=1 $ logic only
 xlive_inv_n LIVEB   LIVE     VSS      VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 $ logic only
