@@ -197,7 +197,44 @@ taken from READY the stability bench's operating point stopped converging at ss_
 the change was not kept. A 4 pF capacitor on VBUS against a 30 mV kick cut the dump loop's
 margin at code 0 to 57.8 degrees and was dropped as well.
 
-The rows wake_overshoot, startup_overshoot and step_fullscale stay listed.
+Attempt 3: a wake hold taken from READY. The drivers derive HOLD from READY through a delay
+of about 20 ns that rises slowly and falls at once. Until HOLD falls, the cascode amplifier's
+tail is off, its gate is preset to a replica of the cascode's code-0 level (a diode standing
+on VBUS with 0.28 uA), and a follower on the same level beside the cascode holds TAP up. In PD
+the output gates rest at GATE_DUMP instead of VSS, which removes a 60 ns dip of GATE_OUT at
+wake at ss_cold. The amplifier no longer rails its gate while TAP is lifted, and the mirror's
+first current at wake passes a cascode with a fixed gate. The wake bench then gave the
+following figures at code 63.
+
+==========  ==================  ==================  ================  ================
+Corner      Overshoot before    Overshoot after     Settling before   Settling after
+==========  ==================  ==================  ================  ================
+tt          not recorded        1.9 LSB             not recorded      182 ns
+ss_cold     12.9 LSB            0.85 LSB            198 ns            116 ns
+ff_hot      not recorded        1.8 LSB             not recorded      157 ns
+==========  ==================  ==================  ================  ================
+
+At code 16 the overshoot stays at 5.6 LSB at ss_cold (5.0 LSB before) and is 6.0 LSB at tt
+and 4.1 LSB at ff_hot, because there the preset cascode does not limit the current, and the
+ladder's wake charge and the bus loop's step reach IOUT. Start-up at ff_hot fell from 21.6 to
+12.9 LSB. On the mismatch samples at ff_hot, sample 1 now finds no operating point.
+
+Three variants were measured and dropped. Holding the code itself at 0 until READY plus 10 to
+40 ns, with every leg steered to BUS_DUMP, kept the ladder's wake charge out of BUS_OUT and
+gave 4.6 to 5.4 LSB at code 63, but moved the settling at ss_cold to 225 to 283 ns. The bus
+loops then meet the whole code step after READY, and the step from code 0 to 63 needs about
+170 ns at ss_cold to come within 1 LSB. Slower switch gate edges, which spread the transfer
+over about 40 ns, did not keep the bus loops out of slew at a full-scale step and made the 31
+to 32 step at ff_hot settle in 102 ns. A follower from the replica level into BUS_DUMP kept
+that bus from collapsing to VSS when the whole current leaves it, and shortened the step from
+code 0 to 63 at ss_cold from 227 to 188 ns, but it broke the operating point on mismatch
+samples.
+
+The full-scale step is not helped by the hold. When the whole current leaves a bus, its loop
+pulls the bus to VSS and recovers on its 4 uA pedestal alone, which takes 150 to 200 ns. At
+ff_hot the step from code 63 to 0 now settles in 300 ns (239 ns before), on the slow return of
+IOUT to its code-0 value of 1.2 uA. The rows wake_overshoot, startup_overshoot and
+step_fullscale stay listed.
 
 18. Operating points that do not converge on some seeds
 -------------------------------------------------------
