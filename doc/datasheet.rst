@@ -75,7 +75,7 @@ replica of its code-0 level, with the cascode amplifier off, and a follower besi
 holds TAP up. The first current at wake then passes a cascode with a fixed gate, and the
 amplifier takes over from a gate level close to its own.
 
-IOUT passes its final value by up to 6.0 LSB at tt after PD falls (code 16) and by up to
+IOUT passes its final value by up to 5.5 LSB at tt after PD falls (code 16) and by up to
 12.9 LSB at start-up at ff_hot, in single-corner runs of the wake and start-up benches made
 after the last sign-off run of section 4. The driver that IOUT feeds must tolerate that until
 the rows wake_overshoot and startup_overshoot are met.

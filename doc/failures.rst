@@ -200,7 +200,7 @@ margin at code 0 to 57.8 degrees and was dropped as well.
 Attempt 3: a wake hold taken from READY. The drivers derive HOLD from READY through a delay
 of about 20 ns that rises slowly and falls at once. Until HOLD falls, the cascode amplifier's
 tail is off, its gate is preset to a replica of the cascode's code-0 level (a diode standing
-on VBUS with 0.28 uA), and a follower on the same level beside the cascode holds TAP up. In PD
+on BUS_DUMP with 0.28 uA), and a follower on the same level beside the cascode holds TAP up. In PD
 the output gates rest at GATE_DUMP instead of VSS, which removes a 60 ns dip of GATE_OUT at
 wake at ss_cold. The amplifier no longer rails its gate while TAP is lifted, and the mirror's
 first current at wake passes a cascode with a fixed gate. The wake bench then gave the
@@ -209,15 +209,18 @@ following figures at code 63.
 ==========  ==================  ==================  ================  ================
 Corner      Overshoot before    Overshoot after     Settling before   Settling after
 ==========  ==================  ==================  ================  ================
-tt          not recorded        1.9 LSB             not recorded      182 ns
-ss_cold     12.9 LSB            0.85 LSB            198 ns            116 ns
-ff_hot      not recorded        1.8 LSB             not recorded      157 ns
+tt          not recorded        1.9 LSB             not recorded      185 ns
+ss_cold     12.9 LSB            0.86 LSB            198 ns            119 ns
+ff_hot      not recorded        1.4 LSB             not recorded      148 ns
 ==========  ==================  ==================  ================  ================
 
-At code 16 the overshoot stays at 5.6 LSB at ss_cold (5.0 LSB before) and is 6.0 LSB at tt
-and 4.1 LSB at ff_hot, because there the preset cascode does not limit the current, and the
-ladder's wake charge and the bus loop's step reach IOUT. Start-up at ff_hot fell from 21.6 to
-12.9 LSB. On the mismatch samples at ff_hot, sample 1 now finds no operating point.
+At code 16 the overshoot stays at 5.2 LSB at ss_cold (5.0 LSB before) and 5.5 LSB at tt, and
+it is 1.4 LSB at ff_hot. At the slower corners the preset cascode does not limit that current,
+and the ladder's wake charge and the bus loop's step reach IOUT. The replica first stood on
+VBUS, where its current slowed the return of IOUT to its code-0 value at ff_hot (step from code
+63 to 0 in 300 ns against 239 ns), and the stability bench found no operating point at tt. In
+that version start-up at ff_hot fell from 21.6 to 12.9 LSB. The mismatch samples were not run
+on the final version.
 
 Three variants were measured and dropped. Holding the code itself at 0 until READY plus 10 to
 40 ns, with every leg steered to BUS_DUMP, kept the ladder's wake charge out of BUS_OUT and
@@ -231,10 +234,8 @@ code 0 to 63 at ss_cold from 227 to 188 ns, but it broke the operating point on 
 samples.
 
 The full-scale step is not helped by the hold. When the whole current leaves a bus, its loop
-pulls the bus to VSS and recovers on its 4 uA pedestal alone, which takes 150 to 200 ns. At
-ff_hot the step from code 63 to 0 now settles in 300 ns (239 ns before), on the slow return of
-IOUT to its code-0 value of 1.2 uA. The rows wake_overshoot, startup_overshoot and
-step_fullscale stay listed.
+pulls the bus to VSS and recovers on its 4 uA pedestal alone, which takes 150 to 200 ns. The
+rows wake_overshoot, startup_overshoot and step_fullscale stay listed.
 
 18. Operating points that do not converge on some seeds
 -------------------------------------------------------

@@ -88,10 +88,9 @@ xpre_sw_n  GATE_CAS HOLD     GATE_REP VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 $ pre
 xpre_sw_p  GATE_CAS HOLDB    GATE_REP VDD  sg13_lv_pmos w=1u  l=0.13u ng=1 $ transmission gate with xpre_sw_n
 
 * preset replica
-* A diode at the cascode's code-0 current density. It stands on VBUS rather than on BUS_DUMP,
-* which takes the ladder's wake charge. Its 0.28 uA lifts VBUS by about 9 mV, which every loop
-* follows.
-xrep       GATE_REP GATE_REP VBUS     VSS  sg13_lv_nmos w=8u  l=0.5u ng=1 $ 1/10 of xcas at 1/16 of its current, meets its code-0 gate
+* A diode at the cascode's code-0 current density, standing on BUS_DUMP, which the dump loop
+* holds at VBUS like TAP. Standing on VBUS it slowed the return of IOUT to code 0 at ff_hot.
+xrep       GATE_REP GATE_REP BUS_DUMP VSS  sg13_lv_nmos w=8u  l=0.5u ng=1 $ 1/10 of xcas at 1/16 of its current, meets its code-0 gate
 xrep_bias  GATE_REP VTAIL    VDD      VDD  sg13_lv_pmos w=1u  l=1u   ng=1 $ 0.28 uA
 
 * TAP split
