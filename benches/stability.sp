@@ -36,12 +36,11 @@ RSTB STBS  STROBE 1k
 * loop's sensing pin and the node it senses. Keep it equal to ip/dibble_ladder.spice.
 XIN   DVDD VDD 0 D0 D1 D2 D3 D4 D5 PD TEST DI0 DI1 DI2 DI3 DI4 DI5 PDI TESTI inbuf
 XGB   VDD 0 IREF REF_SENSE VG VBUS VTAIL PDI READY gatebias
-XDRV  VDD 0 VG DI0 DI1 DI2 DI3 DI4 DI5 PDI READY SWO0 SWO1 SWO2 SWO3 SWO4 SWO5
-+     SWD0 SWD1 SWD2 SWD3 SWD4 SWD5 SWT HOLD HOLDB drivers
+XDRV  VDD 0 VG DI0 DI1 DI2 DI3 DI4 DI5 PDI SWO0 SWO1 SWO2 SWO3 SWO4 SWO5
++     SWD0 SWD1 SWD2 SWD3 SWD4 SWD5 SWT drivers
 XLAD  VDD VG SWO0 SWO1 SWO2 SWO3 SWO4 SWO5 SWD0 SWD1 SWD2 SWD3 SWD4 SWD5 SWT
 +     BUS_OUT BUS_DUMP ladder
-XCOL  VDD 0 VG VTAIL VBUS BUS_OUT BUS_DUMP OUT_SENSE DUMP_SENSE TAP CAS_SENSE IOUT_INT PDI
-+     HOLD HOLDB collectors
+XCOL  VDD 0 VG VTAIL VBUS BUS_OUT BUS_DUMP OUT_SENSE DUMP_SENSE TAP CAS_SENSE IOUT_INT PDI collectors
 XMUX  VDD 0 TESTI IOUT_INT IOUT ATEST testmux
 XCIREF  IREF     0   cparasitic c=50f
 XCVG    VG       VDD cparasitic c=300f

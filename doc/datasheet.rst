@@ -70,15 +70,9 @@ mirror's sources are open and the cascode is off, so IOUT and ATEST sink at most
 (section 4). When PD falls the driver's boosted sink pulls VG down until its detector sees
 the replica level, and the replica gate joins VG about 10 ns later.
 
-From PD falling until about 20 ns after READY the collectors hold their cascode gate at a
-replica of its code-0 level, with the cascode amplifier off, and a follower beside the cascode
-holds TAP up. The first current at wake then passes a cascode with a fixed gate, and the
-amplifier takes over from a gate level close to its own.
-
-IOUT passes its final value by up to 5.5 LSB at tt after PD falls (code 16) and by up to
-12.9 LSB at start-up at ff_hot, in single-corner runs of the wake and start-up benches made
-after the last sign-off run of section 4. The driver that IOUT feeds must tolerate that until
-the rows wake_overshoot and startup_overshoot are met.
+IOUT passes its final value by up to 12.9 LSB at ss_cold after PD falls and by up to 21.6 LSB
+at start-up at ff_hot (section 4). The driver that IOUT feeds must tolerate that until the
+rows wake_overshoot and startup_overshoot are met.
 
 3.3 Start-up
 ~~~~~~~~~~~~
@@ -319,11 +313,11 @@ inbuf         ratioed level shifters from DVDD into VDD, PD held off in test
               mode
 gatebias      replica, class-AB VG driver with boosted precharge, clamp, join
               latch and delay, start-up, VBUS, VTAIL, 35 pF of VG decoupling
-drivers       switch gate drivers between VDD and VG, wake hold delay
+drivers       switch gate drivers between VDD and VG
 ladder        25 units and a ring of 24 dummies, drawn in layout/ladder.py
 auxamp        pMOS-input current-mirror amplifier
 collectors    output and dump collectors, x4 mirror with source switches,
-              regulated cascode with its wake preset, VTAIL keeper
+              regulated cascode, VTAIL keeper
 testmux       transmission gates to IOUT and ATEST
 ============  ===============================================================
 

@@ -233,6 +233,11 @@ that bus from collapsing to VSS when the whole current leaves it, and shortened 
 code 0 to 63 at ss_cold from 227 to 188 ns, but it broke the operating point on mismatch
 samples.
 
+This version is not kept. At tt the stability bench finds no operating point at code 63 with
+the output at VDD minus 0.25 V, where it converged before, so the row stability would be lost.
+Its schematic is in commit b3b3ff3 for the next attempt, which must make that operating point
+converge first.
+
 The full-scale step is not helped by the hold. When the whole current leaves a bus, its loop
 pulls the bus to VSS and recovers on its 4 uA pedestal alone, which takes 150 to 200 ns. The
 rows wake_overshoot, startup_overshoot and step_fullscale stay listed.

@@ -3,7 +3,7 @@
 * ======================================================================
 
 .subckt collectors VDD VSS VG VTAIL VBUS BUS_OUT BUS_DUMP OUT_SENSE DUMP_SENSE TAP CAS_SENSE
-+ IOUT_INT PD HOLD HOLDB
++ IOUT_INT PD
 
 * Each amplifier senses its bus on a pin of its own (OUT_SENSE, DUMP_SENSE, CAS_SENSE), where
 * the loop has its one high-impedance point. The top cell joins each to its bus, and the
@@ -29,13 +29,12 @@ xrz_out    ZC_OUT   BUS_OUT  VSS      rppd w=0.5u l=30u                 $ 16 kOh
 * ----------------------------------------------------------------------------
 
 * gate filter and power-down switch
-* In PD the output gates are parted from GATE_OUT and held at GATE_DUMP, which then rests at
-* the code-0 level of GATE_OUT. Held at VSS they took enough charge from GATE_OUT at wake to
-* starve the mirror for 60 ns at ss_cold. The source switches keep the mirror dark in PD.
+* In PD the output gates are parted from GATE_OUT and held at VSS, so the mirror stacks off
+* under the cascode and IOUT stays dark however hot the cascode leaks.
 xriso      GATE_OUT GATE_FLT VSS      rppd w=0.5u l=8u                  $ 4 kOhm, with the switch about 6 ns on the output gates
 xmir_sw_n  GATE_FLT PDB      GATE_MIR VSS  sg13_lv_nmos w=2u  l=0.13u ng=1 $ passes the gate level
 xmir_sw_p  GATE_FLT PD       GATE_MIR VDD  sg13_lv_pmos w=2u  l=0.13u ng=1 $ transmission gate with xmir_sw_n
-xmir_off   GATE_MIR PD       GATE_DUMP VSS sg13_lv_nmos w=1u  l=0.13u ng=1 $ code-0 level in PD
+xmir_off   GATE_MIR PD       VSS      VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 $ output devices off in PD
 
 * output devices
 xmir1      TAP      GATE_MIR SRC1     VSS  sg13_lv_nmos w=20u l=2u  ng=4  $ copy of xin_out
@@ -71,38 +70,22 @@ xkeep_sw   IOUT_INT PD       KEEP     VDD  sg13_lv_pmos w=2u  l=0.13u ng=1 $ off
 * Regulated cascode
 * ----------------------------------------------------------------------------
 
-* wake hold
-* From PD falling until about 20 ns after READY (HOLD high) the amplifier tail line is lifted
-* to VDD and the gate is preset to GATE_REP, the code-0 level of the cascode. Started while TAP
-* is still lifted, the amplifier would rail the gate to VSS and need about 100 ns to slew it
-* back, with the output devices in triode meanwhile.
-xtail_sw_p VTAIL    HOLD     TAIL_CAS VDD  sg13_lv_pmos w=1u  l=0.13u ng=1 $ bias line only
-xtail_sw_n VTAIL    HOLDB    TAIL_CAS VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 $ bias line only
-xtail_off  TAIL_CAS HOLDB    VDD      VDD  sg13_lv_pmos w=1u  l=0.13u ng=1 $ amplifier tail off in the hold
+* The cascode amplifier runs only when awake. In PD its tail line is lifted to VDD, and the
+* gate is held at GATE_DUMP, which rests at the code-0 level of a mirror gate. At wake the
+* amplifier starts from there instead of from a rail.
+xtail_sw_p VTAIL    PD       TAIL_CAS VDD  sg13_lv_pmos w=1u  l=0.13u ng=1 $ bias line only
+xtail_sw_n VTAIL    PDB      TAIL_CAS VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 $ bias line only
+xtail_off  TAIL_CAS PDB      VDD      VDD  sg13_lv_pmos w=1u  l=0.13u ng=1 $ amplifier tail off in PD
 
 xamp_cas   VDD      VSS      TAIL_CAS VBUS     CAS_SENSE GATE_CAS auxamp
 xcas       IOUT_INT GATE_CAS TAP      VSS  sg13_lv_nmos w=80u l=0.5u ng=8 $ 0.13 V VDSsat at 98 uA
 xcg        GATE_CAS VSS      cap_cmim w=37u l=37u                       $ 2 pF, dominant pole, 64 degrees at code 0
 
-xpre_sw_n  GATE_CAS HOLD     GATE_REP VSS  sg13_lv_nmos w=1u  l=0.13u ng=1 $ preset in the hold
-xpre_sw_p  GATE_CAS HOLDB    GATE_REP VDD  sg13_lv_pmos w=1u  l=0.13u ng=1 $ transmission gate with xpre_sw_n
+xpre_sw_n  GATE_CAS PD       GATE_DUMP VSS sg13_lv_nmos w=1u  l=0.13u ng=1 $ preset in PD only
+xpre_sw_p  GATE_CAS PDB      GATE_DUMP VDD sg13_lv_pmos w=1u  l=0.13u ng=1 $ transmission gate with xpre_sw_n
 
-* preset replica
-* A diode at the cascode's code-0 current density, standing on BUS_DUMP, which the dump loop
-* holds at VBUS like TAP. Standing on VBUS it slowed the return of IOUT to code 0 at ff_hot.
-xrep       GATE_REP GATE_REP BUS_DUMP VSS  sg13_lv_nmos w=8u  l=0.5u ng=1 $ 1/10 of xcas at 1/16 of its current, meets its code-0 gate
-xrep_bias  GATE_REP VTAIL    VDD      VDD  sg13_lv_pmos w=1u  l=1u   ng=1 $ 0.28 uA
-
-* TAP split
-* In the hold a follower on GATE_REP, beside the preset cascode, holds TAP up, so the mirror's
-* first current at wake (the bus loop's step, the ladder's wake charge) is shared by the two
-* and IOUT takes about four fifths of it.
-xsplit_pd  SPLIT_A  PDB      VDD      VSS  sg13_lv_nmos w=4u  l=0.13u ng=1 $ open in PD
-xsplit_sw  SPLIT_B  HOLD     SPLIT_A  VSS  sg13_lv_nmos w=4u  l=0.13u ng=1 $ open from the end of the hold
-xsplit     SPLIT_B  GATE_REP TAP      VSS  sg13_lv_nmos w=16u l=0.5u ng=2 $ a fifth of xcas
-
-* In deep power-down GATE_REP has no bias behind it, and a floating cascode gate leaks into
-* IOUT at 105 C. Both gates are then pulled to VSS.
+* In deep power-down GATE_DUMP has no tail behind it and rests near 0.13 V, where the wide
+* cascode leaks into IOUT at 105 C. Both gates are then pulled to VSS.
 xdeep      GATE_CAS LIVEB    VSS      VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 $ gate charge only
 
 * ----------------------------------------------------------------------------

@@ -13,14 +13,13 @@ XIN   DVDD VDD VSS D0 D1 D2 D3 D4 D5 PD TEST DI0 DI1 DI2 DI3 DI4 DI5 PDI TESTI i
 XGB   VDD VSS IREF IREF VG VBUS VTAIL PDI READY gatebias
 
 * ---- switch drivers and ladder ------------------------------------------
-XDRV  VDD VSS VG DI0 DI1 DI2 DI3 DI4 DI5 PDI READY SWO0 SWO1 SWO2 SWO3 SWO4 SWO5
-+     SWD0 SWD1 SWD2 SWD3 SWD4 SWD5 SWT HOLD HOLDB drivers
+XDRV  VDD VSS VG DI0 DI1 DI2 DI3 DI4 DI5 PDI SWO0 SWO1 SWO2 SWO3 SWO4 SWO5
++     SWD0 SWD1 SWD2 SWD3 SWD4 SWD5 SWT drivers
 XLAD  VDD VG SWO0 SWO1 SWO2 SWO3 SWO4 SWO5 SWD0 SWD1 SWD2 SWD3 SWD4 SWD5 SWT
 +     BUS_OUT BUS_DUMP ladder
 
 * ---- collectors and test mux --------------------------------------------
-XCOL  VDD VSS VG VTAIL VBUS BUS_OUT BUS_DUMP BUS_OUT BUS_DUMP TAP TAP IOUT_INT PDI
-+     HOLD HOLDB collectors
+XCOL  VDD VSS VG VTAIL VBUS BUS_OUT BUS_DUMP BUS_OUT BUS_DUMP TAP TAP IOUT_INT PDI collectors
 XMUX  VDD VSS TESTI IOUT_INT IOUT ATEST testmux
 
 * ---- route loads ------------------------------------------------------------

@@ -2,26 +2,12 @@
 * drivers.spice  switch gate drivers between VDD and VG
 * ======================================================================
 
-.subckt drivers VDD VSS VG D0 D1 D2 D3 D4 D5 PD READY SWO0 SWO1 SWO2 SWO3 SWO4 SWO5
-+ SWD0 SWD1 SWD2 SWD3 SWD4 SWD5 SWT HOLD HOLDB
+.subckt drivers VDD VSS VG D0 D1 D2 D3 D4 D5 PD SWO0 SWO1 SWO2 SWO3 SWO4 SWO5
++ SWD0 SWD1 SWD2 SWD3 SWD4 SWD5 SWT
 
 * ---- power-down complement -----------------------------------------
 XPN   PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPP   PDB PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-
-* ---- wake hold for the collectors ---------------------------------------
-* HOLD stays high from PD falling until about 20 ns after READY. The delay rises slowly and
-* falls at once, like join_late in the gate bias. The code itself is never held, because the
-* bus loops then meet the whole code step only after READY and settle too late at ss_cold.
-XRN   READYB  READY   VSS     VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XRP   READYB  READY   VDD     VDD sg13_lv_pmos w=1u   l=0.13u ng=1
-XLP   LATE    READYB  VDD     VDD sg13_lv_pmos w=0.5u l=4u    ng=1   ; about 3 uA, sets the delay
-XLN   LATE    READYB  VSS     VSS sg13_lv_nmos w=1u   l=0.13u ng=1   ; fast reset
-XLC   LATE    VSS     cap_cmim w=8u l=8u                             ; 95 fF
-XHN   HOLD    LATE    VSS     VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XHP   HOLD    LATE    VDD     VDD sg13_lv_pmos w=1u   l=0.13u ng=1
-XEN   HOLDB   HOLD    VSS     VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XEP   HOLDB   HOLD    VDD     VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 
 * ---- switch pairs ---------------------------------------------------
 XB0 VDD VSS VG D0 PDB SWO0 SWD0 driver_pair
