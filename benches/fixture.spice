@@ -30,7 +30,7 @@ CLOAD OUT VSS 1p
 .ends mirror_load
 
 * ---- starting point of the operating point ------------------------------------------
-* With a transistor reference sink, VG at VDD and IREF near VSS also solve the DC equations,
-* since the start-up device acts only in a transient. Benches start their operating point
-* from nodesets near the working VG, which runs from 0.37 V at 1.08 V to 0.72 V at 1.32 V.
+* The replica loop's high DC gain at IREF makes Newton's method converge poorly from far away.
+* Benches start their operating point from nodesets near the working VG, which runs from
+* 0.37 V at 1.08 V to 0.72 V at 1.32 V.
 .param vg_start = {0.37 + 1.46*(vdd - 1.08)}

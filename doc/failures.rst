@@ -128,7 +128,9 @@ rest near VSS, and VG at VDD with IREF low became a second solution that the sta
 device only leaves in a transient. The linearity sweep found it on some seeds.
 
 Fix: the linearity bench starts its first point from nodesets near the working VG and with
-the join latch set, and it prints ten LSB whenever the latch ends up anywhere but set.
+the join latch set, and it prints ten LSB whenever the latch ends up anywhere but set. The
+later runs of entry 18 showed that the gate bias has one operating point, so the trouble was
+Newton's convergence rather than a second solution.
 
 13. Metal2 islands at the ladder's tie vias
 -------------------------------------------
@@ -245,9 +247,53 @@ rows wake_overshoot, startup_overshoot and step_fullscale stay listed.
 18. Operating points that do not converge on some seeds
 -------------------------------------------------------
 
-In the sign-off run of the datasheet, section 4, one of 30 linearity runs (tt, sample 9)
-stopped in its DC sweep at the 55 to 56 transition, two full-scale runs and one step run
+In the sign-off run of the previous datasheet, one of 30 linearity runs (tt, sample 9)
+stopped in its DC sweep at the 55 to 56 transition, and two full-scale runs and one step run
 found no operating point, all with "timestep too small" at IREF in ngspice's transient
-fallback. Nodesets near the working VG and a sweep in twentieths cured most runs but not
-these. The rows stay listed until the operating point is made unique, for example by a
-start-up device that acts in DC as well.
+fallback. A second DC solution was suspected (entry 12), but the gate bias alone, closed on
+the bench reference, lands on the working point from the working nodesets, from VG at VDD
+with IREF at 0.02 V and with no nodesets at all, on seeds 1, 2, 3, 5, 8, 9 and 13 at every
+corner. The start detector and the join latch are static logic and act in DC as well. A
+transient held at the failing code settles at the normal working point. Every operating
+point of the whole DAC, on every seed, fails plain Newton iteration and converges only
+through gmin stepping, and setting the replica's leg nodes to their own solved values breaks
+it. IREF sits between the cascoded replica legs and the long reference sink, so the replica
+loop has a very high DC gain, and the failures are a conditioning problem of the Newton
+solve, not a missing start-up path. A static pull on VG gated by the start detector only
+moved the failure to another seed, because added devices reorder the mismatch draws, so a
+fix must be judged over many seeds.
+
+Fix, partial: the full-scale bench reads its three pin voltages from one DC sweep of the pin,
+each point started from the one before, and then converged on all 30 seeds where six fresh
+operating points a run did not. 1e12 Ohm shunts, a gmin of 1e-10 and more iterations for the
+first operating point did not cure a failing full-scale seed, and a gmin of 1e-15 cured one of
+four failing linearity seeds. Allowing 500 Newton
+iterations for each point of a DC sweep (itl2) made 9 linearity seeds at tt complete, the
+tenth being stopped after 14 minutes, where 6 of 10 completed with the default 50. Each run
+then took 4 to 14 minutes against 1 to 3, so it was not kept. The rows dnl and inl stay
+listed while a seed stops in the sweep.
+
+19. VTAIL detector at the edge of its load
+-------------------------------------------
+
+On one mismatch seed at tt the code-16 device of the wake bench never gave any current. LIVE,
+which reports a live VTAIL, rested at 0.56 V, so LIVEB held the cascode gate at VSS. xlive
+(1/20 of the VTAIL diode, 0.28 uA) stood against a load xlive_ld that carries 0.4 to 0.6 uA
+over the corners, and not the 0.1 uA its comment claimed. The same fault gave an output
+gain of -0.17 on one seed of the collectors' own bench.
+
+Fix: xlive is 1/10 of the VTAIL diode, twice its load, and LIVE then sits within 30 mV of
+VDD on every seed at every corner.
+
+20. A larger output mirror for matching
+---------------------------------------
+
+Full scale spreads by about 1.4 % (one sigma) over the mismatch seeds, and one seed at ff_hot
+reached +3.07 %. The input device xin_out against the four output devices gives about this
+much on its own: they run at gm/I of 15 to 20 per volt with 40 um2 each, so 0.8 mV of
+threshold difference is 1.2 to 1.6 % of current. Drawn with four times the area (w=40u
+l=4u), the ten ff_hot seeds lay within +0.5 to +2.3 %, but the gate node of each bus loop
+then carried 1.3 pF, the pole of the 16 kOhm zero resistor with that capacitance fell to
+about 8 MHz, near crossover, and the dump loop kept 12 degrees of phase margin at ss_cold.
+The change was reverted. A retuned compensation, or a pedestal large enough to allow a
+smaller zero resistor, must come with the larger mirror.
