@@ -317,7 +317,7 @@ drivers       switch gate drivers between VDD and VG
 ladder        25 units and a ring of 24 dummies, drawn in layout/ladder.py
 auxamp        pMOS-input current-mirror amplifier
 collectors    output and dump collectors, x4 mirror with source switches,
-              regulated cascode, VTAIL keeper
+              regulated cascode, VTAIL keeper, drawn in layout/collectors.py
 testmux       transmission gates to IOUT and ATEST
 ============  ===============================================================
 
@@ -328,14 +328,32 @@ longer than the others, to cancel the channel-length modulation that otherwise g
 6. Layout
 ---------
 
-layout/ladder.py draws the ladder from the kit's PCells into build/gds/ladder.gds
-(``make layout``). The 25 units sit in a 7 by 7 array inside a ring of dummies, with the
-MSB legs crossed about the centre, the switch pairs mirrored about the centre column and the
-two bus straps forced to equal length. The cell is 43.06 by 65.60 um. tools/rules.py checks
-LU.b and the wide-metal spacing rules on it and finds no violation, and the planted fault
-tests/faults/wide_bus_strap.patch, bus straps drawn 0.76 um wide, makes that row fail.
+Two cells are drawn, each by a klayout.db script that places the kit's PCells one at a time
+and wires them (``make layout``, run in CI before the sign-off). Each has a configuration of
+its own (signoff/ladder.toml, signoff/collectors.toml) with DRC, LVS, extraction and one row
+on the cell alone, and every top-level bench simulates both extracted netlists.
+
+layout/ladder.py draws the ladder into build/gds/ladder.gds. The 25 units sit in a 7 by 7
+array inside a ring of dummies, with the MSB legs crossed about the centre, the switch pairs
+mirrored about the centre column and the two bus straps forced to equal length. The cell is
+43.06 by 65.60 um, and its own row holds the one-hot bit weights within 0.25 LSB on ten
+seeds at each corner.
+
+layout/collectors.py draws the collectors into build/gds/collectors.gds, 140.04 by 147.48 um.
+The output row holds a dummy, xmir1, xmir2, xin_out, xmir3, xmir4 and a dummy, and xin_dump
+sits beside it between two dummies. The three auxamps are flattened, each with its input pair
+in a well of its own under its 37 by 37 um capacitor, and every MOS row has its own tie
+strip. Each port, the three sensing pins among them, is a labelled metal3 pin, and the three
+amplifier tails are labelled for the stability bench. Its own row holds the gain of the
+output collector, IOUT_INT over BUS_OUT, within 3.88 to 4.12 on three seeds at each corner.
+
+tools/rules.py checks LU.b and the wide-metal spacing rules on both cells and finds no
+violation. The planted fault tests/faults/wide_bus_strap.patch, ladder bus straps drawn
+0.76 um wide, makes that row fail. The pictures below are device maps drawn by
+layout/picture.py and layout/collectors_picture.py, not renders of every layer.
 
 .. image:: img/ladder.png
+.. image:: img/collectors.png
 
 7. Verification
 ---------------

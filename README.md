@@ -70,6 +70,7 @@ ended SIGNOFF PASS.
 | supply current in standby beyond the reference, PD high and the reference on | at most 40 | 99.363 | uA | tt | 99.363 | 99.363 | missed on the schematic (stretch) |
 
 ![Drawn ladder](doc/img/ladder.png)
+![Drawn collectors](doc/img/collectors.png)
 
 ## Tools
 
@@ -85,11 +86,12 @@ All set-up is done by these commands, run from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the ladder from layout/ladder.py into build/gds/ladder.gds |
-| `make signoff` | draws the layout, signs off the ladder alone (signoff/ladder.toml) and runs `signoff run signoff/dibble_ladder.toml`, the whole sign-off |
+| `make layout` | draws the ladder and the collectors from layout/ladder.py and layout/collectors.py into build/gds/ |
+| `make signoff` | draws the layout, signs off the collectors and the ladder alone (signoff/collectors.toml, signoff/ladder.toml) and runs `signoff run signoff/dibble_ladder.toml`, the whole sign-off |
 | `make test` | runs the project's tests and the whole sign-off; this is the test command of CI |
 
-While designing, `make sim BENCH=step CORNER=tt` runs one bench at one corner. The drawn
-ladder has its own configuration, which `signoff run signoff/ladder.toml` runs with DRC, LVS,
-extraction and its bit-weight row, and `python3 layout/picture.py` redraws its unit map in
-doc/img/ladder.png.
+While designing, `make sim BENCH=step CORNER=tt` runs one bench at one corner. Each drawn
+cell has its own configuration, which `signoff run signoff/ladder.toml` and
+`signoff run signoff/collectors.toml` run with DRC, LVS, extraction and the cell's own row.
+`python3 layout/picture.py` and `python3 layout/collectors_picture.py` redraw the device maps
+in doc/img.
