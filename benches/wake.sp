@@ -19,9 +19,9 @@ XREF0   IREF0  0 reference
 XREF16  IREF16 0 reference
 XREF63  IREF63 0 reference
 
-* ---- awake, PD high from 300 ns, PD falls at 800 ns; code pins through 1 kOhm -------------
+* ---- awake, PD high from 300 ns, PD falls at 1000 ns; code pins through 1 kOhm ------------
 * The devices start awake, so that standby is entered as it is in use.
-VPD    PDS    0 PWL(0 0 300n 0 301n {dvdd} 800n {dvdd} 801n 0)
+VPD    PDS    0 PWL(0 0 300n 0 301n {dvdd} 1000n {dvdd} 1001n 0)
 RPD    PDS    PD     1k
 RHIGH  DVDD   HIGH   1k
 RLOW   LOW    0      1k
@@ -46,7 +46,7 @@ XALOAD63 ATEST63 ALOADS 0 mirror_load
 set num_threads=1
 save i(vload0) i(vload16) i(vload63) i(v.xref0.vmeas) i(v.xref16.vmeas) i(v.xref63.vmeas)
 + v(xdut63.vg) v(iref63) v(xdut0.vg)
-tran 0.2n 1500n 0 0.5n
+tran 0.2n 2500n 0 0.5n
 
 let lsb = 100u/64
 let codes = vector(3)
@@ -74,9 +74,9 @@ while n lt 3
   end
 
 * ---- final current against code/64 of the reference ------------------------------
-  meas tran final avg iout from=1400n to=1500n
-  meas tran reference avg isink from=1400n to=1500n
-  meas tran peak max iout from=801n to=1500n
+  meas tran final avg iout from=2400n to=2500n
+  meas tran reference avg isink from=2400n to=2500n
+  meas tran peak max iout from=1001n to=2500n
   let ideal = reference*codes[n]/64
   let final_ua = final*1e6
   let peak_ua = peak*1e6
@@ -94,7 +94,7 @@ while n lt 3
     end
     let k = k - 1
   end
-  let settle_all[n] = (time[k] - 800n)*1e9
+  let settle_all[n] = (time[k] - 1000n)*1e9
   if settle_all[n] lt 0
     let settle_all[n] = 0
   end

@@ -117,7 +117,7 @@ def draw(run, out):
         axes[0].plot(nanoseconds, [i / LSB for i in iout], label=corner)
         axes[1].plot(nanoseconds, [(v - vg[-1]) * 1e3 for v in vg], label=corner)
     axes[1].set_xlim(280, 420)
-    finish(figure, axes, ("IOUT (LSB)", "VG - final (mV)"), "time (ns)", "Code 31 to 32, extracted ladder and collectors",
+    finish(figure, axes, ("IOUT (LSB)", "VG - final (mV)"), "time (ns)", "Code 31 to 32, extracted ladder, schematic collectors",
            out / "step.png")
 
     figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
@@ -127,9 +127,9 @@ def draw(run, out):
         axes[0].plot(nanoseconds, [i * 1e6 for i in iout], label=f"code {code}")
     axes[1].plot(nanoseconds, vg, label="VG, code 63")
     axes[1].plot(nanoseconds, iref, label="IREF, code 63")
-    axes[1].set_xlim(750, 1200)
+    axes[1].set_xlim(950, 1400)
     finish(figure, axes, ("IOUT (uA)", "V"), "time (ns)",
-           "Wake-up at ss_cold, extracted ladder and collectors", out / "wake.png")
+           "Wake-up at ss_cold, extracted ladder, schematic collectors", out / "wake.png")
 
 
 if __name__ == "__main__":
