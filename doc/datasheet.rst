@@ -70,9 +70,10 @@ mirror's sources are open and the cascode is off, so IOUT and ATEST sink at most
 (section 4). When PD falls the driver's boosted sink pulls VG down until its detector sees
 the replica level, and the replica gate joins VG about 10 ns later.
 
-IOUT passes its final value by up to 12.9 LSB at ss_cold after PD falls and by up to 21.6 LSB
-at start-up at ff_hot (section 4). The driver that IOUT feeds must tolerate that until the
-rows wake_overshoot and startup_overshoot are met.
+IOUT passes its final value by up to 12.3 LSB at ss_cold after PD falls at code 63 and by up
+to 23.8 LSB at start-up at ff_hot (section 4), and at ss_cold the wake settles in 205.6 ns,
+past the 200 ns of the specification. The driver that IOUT feeds must tolerate that until the
+rows wake, wake_overshoot and startup_overshoot are met.
 
 3.3 Start-up
 ~~~~~~~~~~~~
@@ -93,12 +94,14 @@ must wait 270 ns after a code change before it reads, which the whole bench does
 -----------------------------
 
 The figures below come from the sign-off run ``signoff run signoff/dibble_ladder.toml -j 8``
-made on these sources on 2026-12-24, which ended SIGNOFF FAIL before signoff/pending was
-written and SIGNOFF OPEN with it. Every top-level bench simulates the extracted ladder
-(build/gds/ladder.gds, extracted by the sign-off) and the schematics of every other block,
-which the sign-off reports as "on the schematic". Corners are tt (1.2 V, 27 C), ss_cold
-(1.08 V, 0 C, slow passives) and ff_hot (1.32 V, 105 C, fast passives), and rows with
-mismatch take their fixed-seed samples at each corner.
+made on these sources on 2026-12-24. It ended SIGNOFF FAIL, because signoff/pending did not
+yet list the rows that moved with the extracted collectors, and the list was then written
+from its report. Every top-level bench simulates the extracted ladder and
+the extracted collectors (build/gds/ladder.gds and build/gds/collectors.gds, extracted by the
+sign-off) and the schematics of every other block, which the sign-off reports as "on the
+schematic". Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passives) and ff_hot
+(1.32 V, 105 C, fast passives), and rows with mismatch take their fixed-seed samples at each
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -123,22 +126,22 @@ mismatch take their fixed-seed samples at each corner.
      - not measured
    * - from PD falling to IOUT at code 63 within 1 LSB of final
      - at most 200
-     - 197.64
+     - 205.61
      - ns
      - ss_cold
-     - met on the schematic
+     - missed on the schematic
    * - code 31 to 32, from the code edge to IOUT within 0.5 LSB of final
      - at most 50
-     - 36.095
+     - 39.095
      - ns
      - ss_cold
      - met on the schematic
    * - IOUT at code 63 against 63/64 of the reference, untrimmed, at output 0.45 V and VDD - 0.25 V
      - at least -3, at most 3
-     - not measured
+     - 2.9246
      - %
-     - -
-     - not measured
+     - ff_hot sample 1
+     - met on the schematic
    * - analog supply current from VDD, IOUT excluded, at codes 0 and 63
      - at most 500
      - 486.96
@@ -147,37 +150,37 @@ mismatch take their fixed-seed samples at each corner.
      - met on the schematic
    * - supply current from VDD in power-down with the reference off, at codes 0 and 63
      - at most 2
-     - 1.241
+     - 1.2397
      - uA
      - ff_hot
      - met on the schematic
    * - output current noise, 1 kHz to 50 MHz, rms, estimated from .noise
      - at most 0.1
-     - 0.091463
+     - 0.090666
      - LSB
      - tt
      - met on the schematic (stretch)
    * - whole circuit with its logic, settled IOUT at each stepped code against code times 1.5625 uA
      - at least -1.5, at most 1.5
-     - 0.45905
+     - 0.46308
      - LSB
      - tt
      - met on the schematic
    * - whole circuit with its logic, settled IOUT at each stepped code against code times 1.5625 uA
      - at least -3, at most 3
-     - 2.5706
+     - 2.806
      - LSB
      - ss_cold
      - met on the schematic
    * - loop phase margin of each feedback amplifier, at codes 0, 32 and 63 and output 0.45 V and VDD - 0.25 V
      - at least 60
-     - 64.677
+     - 62.811
      - deg
      - tt
      - met on the schematic
    * - gate-bias loop from power-on, reference before and after VDD, to IOUT at code 63 within 1 LSB of final
      - at most 1000
-     - 507.14
+     - 443.65
      - ns
      - ss_cold
      - met on the schematic
@@ -213,61 +216,61 @@ mismatch take their fixed-seed samples at each corner.
      - not measured
    * - from PD falling to IOUT within 1 LSB of final, at codes 0, 16 and 63
      - at most 200
-     - 197.64
+     - not measured
      - ns
-     - ss_cold
-     - met on the schematic
+     - -
+     - not measured
    * - IOUT above its final value after PD falls, at codes 0, 16 and 63
      - at most 3
-     - 12.858
+     - not measured
      - LSB
-     - ss_cold
-     - missed on the schematic
+     - -
+     - not measured
    * - IOUT above its final value at power-on, reference before and after VDD
      - at most 3
-     - 21.58
+     - 23.804
      - LSB
      - ff_hot
      - missed on the schematic
    * - code 0 to 63 and 63 to 0, from the code edge to IOUT within 0.5 LSB of final
      - at most 200
-     - 239.03
+     - 249.62
      - ns
      - ff_hot
      - missed on the schematic
    * - IOUT and ATEST in power-down, reference off and on, at codes 0 and 63
      - at most 156
-     - 1.9731
+     - 1.816
      - nA
      - ff_hot
      - met on the schematic
    * - code 31 to 32 settling on fixed mismatch seeds
      - at most 50
+     - 5000
+     - ns
+     - tt sample 1
+     - missed on the schematic
+   * - wake at codes 0, 16 and 63 on fixed mismatch seeds
+     - at most 200
      - not measured
      - ns
      - -
      - not measured
-   * - wake at codes 0, 16 and 63 on fixed mismatch seeds
-     - at most 200
-     - 2000
-     - ns
-     - tt sample 2
-     - missed on the schematic
    * - phase margin of every loop on fixed mismatch seeds
      - at least 60
-     - 62.269
+     - not measured
      - deg
-     - ss_cold sample 1
-     - met on the schematic
+     - -
+     - not measured
    * - supply current in power-down with the reference off, DVDD at 1.08 V and VDD at 1.32 V
      - at most 2
-     - 1.5721
+     - not measured
      - uA
-     - ff_hot dvdd=1.08
-     - met on the schematic
+     - -
+     - not measured
    * - whole circuit with DVDD at 1.08 V and VDD at 1.32 V
      - at least -3, at most 3
-     - 2.2831
+     - 2.288
      - LSB
      - ff_hot dvdd=1.08
      - met on the schematic
@@ -279,23 +282,10 @@ mismatch take their fixed-seed samples at each corner.
      - met
    * - supply current in standby beyond the reference, PD high and the reference on
      - at most 40
-     - 99.363
+     - 99.365
      - uA
      - tt
      - missed on the schematic (stretch)
-
-DNL and INL are not measured because one of the 30 runs (tt, sample 9) stopped in its DC
-sweep. The other 29 runs of the same sign-off run give DNL within -0.15 to +0.16 LSB and
-INL within -0.22 to +0.12 LSB on the extracted ladder. Full scale lies within -2.60 to
-+3.31 % on the 28 runs that found their operating point, and misses at ff_hot sample 8.
-doc/failures.rst, entries 17 and 18, and signoff/pending give the reasons.
-
-The drawn ladder alone is signed off by ``signoff run signoff/ladder.toml``, which ended
-SIGNOFF PASS on the same sources: no DRC violation, an LVS match, an area of 2824.7 um2 and
-the one-hot bit weights within -0.094 to +0.080 LSB of 2^k/64 over ten seeds at each corner,
-with both buses held at 0.20 V.
-
-The curves below were drawn by tools/plots.py from the same run (``make plots``).
 
 .. image:: img/linearity.png
 .. image:: img/step.png
@@ -390,6 +380,13 @@ whole-circuit row fail at tt.
 -------------
 
 signoff/pending lists every row and part that is not met or not built yet, each with its
-best figure. It holds the wake and start-up overshoot, the full-scale step, the mismatch
-seeds that do not converge or settle, the collectors' layout, the Python model, the
-test-mode sequencer with its flow and the planted faults that come with those parts.
+best figure. It holds the wake at ss_cold on the extracted collectors, the wake and start-up
+overshoot, the full-scale step, the runs that find no operating point (5 of the 30 linearity
+runs among them), the two mismatch seeds whose code 32 lands more than 3 % high, the Python
+model, the test-mode sequencer with its flow and the planted faults that come with those
+parts.
+
+The operating points of the extracted core converge only through gmin stepping, and the
+linearity sweep that was read falls back to it at 34 points. The linearity runs then take 1
+to 8 minutes each, and the whole sign-off took 35 minutes on 8 cores (doc/failures.rst, entry
+18).

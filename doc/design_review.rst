@@ -212,14 +212,15 @@ in the datasheet, section 4.
        VG driver precharges with a boosted tail and joins the replica 10 ns after its
        detector trips. The cascode gate is preset to GATE_DUMP in power-down.
      - rows wake_corners, wake_overshoot, startup_overshoot, wake_seeds
-     - listed, 12.9 LSB at wake and 21.6 LSB at start-up
+     - listed, 12.3 LSB at wake and 23.8 LSB at start-up, wake 205.6 ns at ss_cold on
+       the extracted collectors
    * - V2
      - IOUT sank 3.2 uA in power-down at ff_hot through the leaking 80 um cascode.
      - serious
      - The four output devices have source switches that open in power-down, their gates
        are parted from GATE_OUT and held at VSS, and TAP is lifted so the cascode turns off.
      - row dark (IOUT and ATEST, reference on and off)
-     - met, 2.0 nA at ff_hot
+     - met, 1.8 nA at ff_hot
    * - V3
      - The ideal bench reference pulled IREF to -0.62 V before VDD was up.
      - serious
@@ -241,7 +242,7 @@ in the datasheet, section 4.
      - The Miller zero of the bus loops sat below crossover. The loops now run on 2 pF and
        16 kOhm with a tripled tail, which moves the zero above crossover.
      - rows step, step_seeds
-     - met, 36.1 ns at ss_cold
+     - met, 39.1 ns at ss_cold
    * - V6
      - The linearity bench fell back to transient operating points and took most of CI.
      - minor
@@ -249,7 +250,7 @@ in the datasheet, section 4.
        first point started near the working VG. A join latch that is not set prints a DNL
        of ten LSB.
      - rows dnl, inl
-     - listed, 1 of 30 runs stops in the sweep
+     - listed, 5 of 30 runs find no operating point on the extracted core
    * - V7
      - Standby cost 83 uA beyond the reference at tt.
      - minor
@@ -276,7 +277,8 @@ in the datasheet, section 4.
      - Every digital input enters the VDD domain through a ratioed shifter on VDD, and a
        missing DVDD reads as power-down with the code and TEST low.
      - rows idd_pd_split, function_split
-     - met, 1.57 uA and 2.28 LSB
+     - listed, 2.29 LSB met, power-down not measured on the extracted collectors (1.57 uA
+       on their schematic)
    * - V11
      - The VG driver's idle current was a 1.6 uA residue that mismatch moves.
      - serious
@@ -284,7 +286,8 @@ in the datasheet, section 4.
        the source at about 75 uA, and the detector trips at 0.65 uA. The lowest load-diode
        current over ten seeds at ss_cold rose from 0.11 uA to 1.29 uA.
      - rows step_seeds, wake_seeds, stability_seeds
-     - listed, one seed each for step and wake
+     - listed, two step seeds land over 3 % high, wake misses at ss_cold and one seed
+       each of wake and stability finds no operating point
    * - V12
      - The stability bench read device names that extraction renumbers.
      - minor
@@ -304,4 +307,4 @@ in the datasheet, section 4.
      - The auxamp tails were tripled and the Miller capacitors cut to 2 pF, so the bus loops
        slew less. Not yet within 200 ns at every corner.
      - row step_fullscale
-     - listed, 239 ns at ff_hot
+     - listed, 249.6 ns at ff_hot

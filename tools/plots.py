@@ -104,10 +104,10 @@ def draw(run, out):
 
     figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     for corner in corners:
-        dnl, inl = dnl_inl(read_vector((run / "linearity" / f"{corner}_sample_1" / "run.log").read_text(), "current"))
+        dnl, inl = dnl_inl(read_vector((run / "linearity" / f"{corner}_sample_5" / "run.log").read_text(), "current"))
         axes[0].plot(range(1, CODES), dnl, marker=".", label=corner)
         axes[1].plot(range(CODES), inl, marker=".", label=corner)
-    finish(figure, axes, ("DNL (LSB)", "INL (LSB)"), "code", "Linearity, extracted ladder, mismatch sample 1",
+    finish(figure, axes, ("DNL (LSB)", "INL (LSB)"), "code", "Linearity, extracted ladder and collectors, mismatch sample 5",
            out / "linearity.png")
 
     figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
@@ -117,7 +117,7 @@ def draw(run, out):
         axes[0].plot(nanoseconds, [i / LSB for i in iout], label=corner)
         axes[1].plot(nanoseconds, [(v - vg[-1]) * 1e3 for v in vg], label=corner)
     axes[1].set_xlim(280, 420)
-    finish(figure, axes, ("IOUT (LSB)", "VG - final (mV)"), "time (ns)", "Code 31 to 32, extracted ladder, schematic collectors",
+    finish(figure, axes, ("IOUT (LSB)", "VG - final (mV)"), "time (ns)", "Code 31 to 32, extracted ladder and collectors",
            out / "step.png")
 
     figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
@@ -129,7 +129,7 @@ def draw(run, out):
     axes[1].plot(nanoseconds, iref, label="IREF, code 63")
     axes[1].set_xlim(950, 1400)
     finish(figure, axes, ("IOUT (uA)", "V"), "time (ns)",
-           "Wake-up at ss_cold, extracted ladder, schematic collectors", out / "wake.png")
+           "Wake-up at ss_cold, extracted ladder and collectors", out / "wake.png")
 
 
 if __name__ == "__main__":
