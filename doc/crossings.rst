@@ -3,9 +3,10 @@ Corner crossings
 
 The signed-off corners are tt, ss_cold and ff_hot. The specification's ranges also allow the
 crossings below, where a block can stop working without any signed-off corner showing it.
-Each was run once, outside CI, on the sources of the sign-off run named in the datasheet,
-section 4, with the extracted ladder and the schematic of every other block, and without
-mismatch (``--samples 0``). The corners ss_bcs and ff_wcs are defined in
+Each was run once, outside CI, on the sources of commit cd933cc, before the collectors were
+drawn, with the extracted ladder and the schematic of every other block, and without mismatch
+(``--samples 0``). crossings/crossings.toml still simulates the collectors from their
+schematic, and the crossings have not been run on the extracted collectors. The corners ss_bcs and ff_wcs are defined in
 crossings/crossings.toml, which stays outside signoff/ so that CI does not run it.
 
 1. Commands
