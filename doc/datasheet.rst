@@ -94,9 +94,9 @@ must wait 270 ns after a code change before it reads, which the whole bench does
 -----------------------------
 
 The figures below come from the sign-off run ``signoff run signoff/dibble_ladder.toml -j 8``
-made on these sources on 2026-12-24. It ended SIGNOFF FAIL, because signoff/pending did not
-yet list the rows that moved with the extracted collectors, and the list was then written
-from its report. Every top-level bench simulates the extracted ladder and
+made on these sources on 2026-12-24. It ended SIGNOFF FAIL only because signoff/pending still
+listed four rows that it met (dnl, inl, stability_seeds and idd_pd_split), and the list was
+then written from its report. Every top-level bench simulates the extracted ladder and
 the extracted collectors (build/gds/ladder.gds and build/gds/collectors.gds, extracted by the
 sign-off) and the schematics of every other block, which the sign-off reports as "on the
 schematic". Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passives) and ff_hot
@@ -114,16 +114,16 @@ corner.
      - Status
    * - DNL over all 64 codes, extracted ladder, fixed-seed mismatch run
      - at least -0.5, at most 0.5
-     - not measured
+     - 0.15693
      - LSB
-     - -
-     - not measured
+     - ss_cold sample 7
+     - met on the schematic
    * - endpoint INL over all 64 codes, extracted ladder, fixed-seed mismatch run
      - at least -0.75, at most 0.75
-     - not measured
+     - -0.23784
      - LSB
-     - -
-     - not measured
+     - ff_hot sample 6
+     - met on the schematic
    * - from PD falling to IOUT at code 63 within 1 LSB of final
      - at most 200
      - 205.61
@@ -216,16 +216,16 @@ corner.
      - not measured
    * - from PD falling to IOUT within 1 LSB of final, at codes 0, 16 and 63
      - at most 200
-     - not measured
+     - 205.61
      - ns
-     - -
-     - not measured
+     - ss_cold
+     - missed on the schematic
    * - IOUT above its final value after PD falls, at codes 0, 16 and 63
      - at most 3
-     - not measured
+     - 12.263
      - LSB
-     - -
-     - not measured
+     - ss_cold
+     - missed on the schematic
    * - IOUT above its final value at power-on, reference before and after VDD
      - at most 3
      - 23.804
@@ -252,22 +252,22 @@ corner.
      - missed on the schematic
    * - wake at codes 0, 16 and 63 on fixed mismatch seeds
      - at most 200
-     - not measured
+     - 206.35
      - ns
-     - -
-     - not measured
+     - ss_cold sample 2
+     - missed on the schematic
    * - phase margin of every loop on fixed mismatch seeds
      - at least 60
-     - not measured
+     - 62.198
      - deg
-     - -
-     - not measured
+     - tt sample 3
+     - met on the schematic
    * - supply current in power-down with the reference off, DVDD at 1.08 V and VDD at 1.32 V
      - at most 2
-     - not measured
+     - 1.5759
      - uA
-     - -
-     - not measured
+     - ff_hot dvdd=1.08
+     - met on the schematic
    * - whole circuit with DVDD at 1.08 V and VDD at 1.32 V
      - at least -3, at most 3
      - 2.288
@@ -380,13 +380,13 @@ whole-circuit row fail at tt.
 -------------
 
 signoff/pending lists every row and part that is not met or not built yet, each with its
-best figure. It holds the wake at ss_cold on the extracted collectors, the wake and start-up
-overshoot, the full-scale step, the runs that find no operating point (5 of the 30 linearity
-runs among them), the two mismatch seeds whose code 32 lands more than 3 % high, the Python
-model, the test-mode sequencer with its flow and the planted faults that come with those
-parts.
+best figure. It holds the wake at ss_cold on the extracted collectors, on the nominal run and
+on every seed, the wake and start-up overshoot, the full-scale step, the two mismatch seeds
+whose code 32 lands more than 3 % high, the Python model, the test-mode sequencer with its flow
+and the planted faults that come with those parts.
 
-The operating points of the extracted core converge only through gmin stepping, and the
-linearity sweep that was read falls back to it at 34 points. The linearity runs then take 1
-to 8 minutes each, and the whole sign-off took 35 minutes on 8 cores (doc/failures.rst, entry
-18).
+The operating points of the extracted core converge through gmin stepping and, on some
+seeds, only through ngspice's transient fallback, which the sign-off's [spice] init sets to
+1 ns steps over 2 us (doc/failures.rst, entry 18). The sign-off notes each bench where that
+happened. The linearity runs took 1 to 23 minutes each, and the whole sign-off 48 minutes,
+on 8 cores that it shared with other simulations.

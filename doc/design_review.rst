@@ -248,9 +248,11 @@ in the datasheet, section 4.
      - minor
      - One DC sweep of the code in twentieths, each point starting from the last, with the
        first point started near the working VG. A join latch that is not set prints a DNL
-       of ten LSB.
+       of ten LSB. ngspice's transient fallback runs at 1 ns steps over 2 us, so the
+       operating points that Newton iteration misses converge.
      - rows dnl, inl
-     - listed, 5 of 30 runs find no operating point on the extracted core
+     - met, DNL within -0.15 to +0.16 LSB and INL within -0.24 to +0.12 LSB on all 30
+       runs on the extracted core
    * - V7
      - Standby cost 83 uA beyond the reference at tt.
      - minor
@@ -277,8 +279,7 @@ in the datasheet, section 4.
      - Every digital input enters the VDD domain through a ratioed shifter on VDD, and a
        missing DVDD reads as power-down with the code and TEST low.
      - rows idd_pd_split, function_split
-     - listed, 2.29 LSB met, power-down not measured on the extracted collectors (1.57 uA
-       on their schematic)
+     - met, 1.58 uA and 2.29 LSB on the extracted collectors
    * - V11
      - The VG driver's idle current was a 1.6 uA residue that mismatch moves.
      - serious
@@ -286,8 +287,8 @@ in the datasheet, section 4.
        the source at about 75 uA, and the detector trips at 0.65 uA. The lowest load-diode
        current over ten seeds at ss_cold rose from 0.11 uA to 1.29 uA.
      - rows step_seeds, wake_seeds, stability_seeds
-     - listed, two step seeds land over 3 % high, wake misses at ss_cold and one seed
-       each of wake and stability finds no operating point
+     - stability met, 62.2 degrees on every seed; listed, two step seeds land over 3 %
+       high and the wake misses at ss_cold on every seed
    * - V12
      - The stability bench read device names that extraction renumbers.
      - minor

@@ -244,6 +244,50 @@ The full-scale step is not helped by the hold. When the whole current leaves a b
 pulls the bus to VSS and recovers on its 4 uA pedestal alone, which takes 150 to 200 ns. The
 rows wake_overshoot, startup_overshoot and step_fullscale stay listed.
 
+Attempt 4: the version of attempt 3 on the drawn collectors (commits bdb33ab and 964d8ad),
+now that the operating points of entry 18 converge. The collectors passed DRC, LVS and their
+gain row, and the stability bench at tt kept 61.8 degrees on three seeds. A sign-off run of
+that version gave the following wake figures, every code and seed included.
+
+==========  ================  ================  ===================
+Corner      Wake, worst       Overshoot, worst  Code of the overshoot
+==========  ================  ================  ===================
+tt          192.8 ns          5.4 LSB           16
+ss_cold     142.5 ns          5.4 LSB           16
+ff_hot      173.8 ns          1.5 LSB           63
+==========  ================  ================  ===================
+
+Start-up overshoot fell from 23.8 to 13.3 LSB at ff_hot. At power-on the replica gate
+overshoots, VBUS followed it to 0.38 V, and while every bus tracked VBUS back down the bus
+loops copied C dV/dt of the buses into IOUT. With 7.5 pF on VBUS in place of 0.6 pF (commit
+f112ed7), start-up overshoot fell to 0.0 LSB at ff_hot, 0.9 LSB at tt and 2.7 LSB at ss_cold,
+the full-scale step from code 0 to 63 at ss_cold settled in 178 ns, and the wake overshoot at
+code 16 fell to 3.7 LSB at tt and 4.7 LSB at ss_cold (0.7 LSB at ff_hot). The full-scale step
+at ff_hot stayed at 246 ns.
+
+What remains comes from the end of the hold. Switching the cascode amplifier's tail line from
+VDD to VTAIL lifts VTAIL by 27 mV, which starves the returns for about 100 ns, and the tail's
+edge couples into VBUS through the input pair. The variants below, each with 7.5 pF on VBUS,
+were run with the wake bench at tt on the extracted collectors and dropped.
+
+=========================================================  ==========  ==========
+Variant                                                    Code 16     Code 63
+=========================================================  ==========  ==========
+7.5 pF on VBUS, hold as in attempt 3                       3.7 LSB     3.3 LSB
+0.12 pF precharged to VSS, joined to VTAIL at the release  1.7 LSB     5.0 LSB
+the same with a hold of about 45 ns after READY            1.4 LSB     3.7 LSB
+tail always on, amplifier output parted from the gate      4.7 LSB     7.2 LSB
+TAP split removed                                          4.2 LSB     3.3 LSB
+TAP split halved                                           4.1 LSB     3.2 LSB
+hold of about 45 ns after READY                            3.7 LSB     2.1 LSB
+=========================================================  ==========  ==========
+
+The amplifier with its tail on and its output parted was run on the schematic collectors. This
+version is not kept, because its added devices redraw every mismatch sample, and on the new
+draws one full-scale sample at ff_hot lands at +3.39 % (entry 20). A fix must steer the
+cascode amplifier's tail current instead of switching its bias line, and must come after the
+larger output mirror.
+
 18. Operating points that do not converge on some seeds
 -------------------------------------------------------
 
@@ -270,8 +314,21 @@ first operating point did not cure a failing full-scale seed, and a gmin of 1e-1
 four failing linearity seeds. Allowing 500 Newton
 iterations for each point of a DC sweep (itl2) made 9 linearity seeds at tt complete, the
 tenth being stopped after 14 minutes, where 6 of 10 completed with the default 50. Each run
-then took 4 to 14 minutes against 1 to 3, so it was not kept. The rows dnl and inl stay
-listed while a seed stops in the sweep.
+then took 4 to 14 minutes against 1 to 3, so it was not kept.
+
+Fix: when Newton iteration, gmin stepping and source stepping all fail, ngspice falls back to
+a transient of the whole circuit, and its default of 100 ns steps over 10 us stopped with
+"timestep too small". The sign-off's [spice] init now sets that fallback to 1 ns steps over
+2 us (`optran 1 1 1 1n 2u 0`, about four times the start-up time). The five linearity runs
+that stopped (tt samples 1, 2, 3 and 9, ff_hot sample 9) then completed by hand with a worst
+DNL of 0.017 to 0.074 LSB and the join latch decided at every point, and tt sample 3 gave the
+same DNL within 1e-4 LSB by three fallback paths, so the transient points had settled. The
+stability runs of tt samples 1 and 3 and the powerdown run at ff_hot with DVDD at 1.08 V found
+their operating points as well. Pivot options (pivtol 1e-20, pivrel 0.5) and KLU cured one of
+the two failing seeds tried, and sweep steps of 0.01 or 0.1 code, code jumps without ramps and
+sweeps in blocks of 8 codes, each from a fresh operating point, cured neither. On some seeds
+the sweep still falls back to gmin stepping at many points, and those linearity runs take up
+to 23 minutes on shared cores.
 
 19. VTAIL detector at the edge of its load
 -------------------------------------------
@@ -297,3 +354,33 @@ then carried 1.3 pF, the pole of the 16 kOhm zero resistor with that capacitance
 about 8 MHz, near crossover, and the dump loop kept 12 degrees of phase margin at ss_cold.
 The change was reverted. A retuned compensation, or a pedestal large enough to allow a
 smaller zero resistor, must come with the larger mirror.
+
+The margin matters more than the spread suggests. The wake hold of entry 17 (attempt 4) adds
+devices, which redraws every mismatch sample, and on the new draws one full-scale sample at
+ff_hot lands at +3.16 to +3.39 % over the three output voltages. The ff_hot samples centre
+about 1 % above the tt ones, because the code-0 current at ff_hot is 1.3 uA against 0.7 uA
+at tt, so 1.6 sigma remain to the limit there and any change to the circuit can miss the row.
+
+Attempt 2, on the collectors of entry 17, attempt 4: the same larger mirror with dummies at
+l=4u, 1 kOhm in place of 4 kOhm between GATE_OUT and the output gates, and the zero
+resistors retuned. The gain of the collectors alone spread by 0.44 % at ff_hot against 0.83 %
+(one sigma, ten seeds, schematic), and the drawn cell grew to 263 by 160 um with DRC and LVS
+clean. The stability bench on the schematic collectors gave these margins for the two bus
+loops, each at the code where its bus carries only the pedestal, which is the worst case.
+
+==========================  ==========  ==========  ==========
+Loop, zero resistor         tt          ss_cold     ff_hot
+==========================  ==========  ==========  ==========
+output, 16 kOhm             50.8 deg    63.3 deg    57.7 deg
+output, 24 kOhm             63.3 deg    74.3 deg    68.6 deg
+dump, 10 kOhm               58.7 deg    71.2 deg    65.6 deg
+==========================  ==========  ==========  ==========
+
+With 16 kOhm the dump loop kept 5 degrees at code 0 at ss_cold, where it carries the whole
+current, and 12 kOhm gave 79.5 degrees there. On the extracted collectors with 24 and
+10 kOhm, the output loop kept only 18 degrees at code 0 at ss_cold (crossover 15 MHz against
+7 MHz on the schematic), and IOUT oscillated at about 22 MHz in the step bench. The change was
+not kept. One zero resistor cannot serve a bus loop both with the pedestal alone and with the
+whole current once the gate carries four times the capacitance, so the larger mirror needs a
+zero resistor that follows the bus current, or a larger pedestal, for which the supply leaves
+13 uA at tt.
