@@ -361,12 +361,12 @@ ff_hot lands at +3.16 to +3.39 % over the three output voltages. The ff_hot samp
 about 1 % above the tt ones, because the code-0 current at ff_hot is 1.3 uA against 0.7 uA
 at tt, so 1.6 sigma remain to the limit there and any change to the circuit can miss the row.
 
-Attempt 2, on the collectors of entry 17, attempt 4 (commit ec80aff): the same larger
-mirror with dummies at l=4u, 1 kOhm in place of 4 kOhm between GATE_OUT and the output
-gates, and the zero resistors retuned. The gain of the collectors alone spread by 0.44 % at
-ff_hot against 0.83 % (one sigma, ten seeds, schematic), and the drawn cell grew to 263 by
-160 um with DRC and LVS clean. The stability bench on the schematic collectors gave these margins for the two bus
-loops, each at the code where its bus carries only the pedestal, which is the worst case.
+Attempt 2, on the collectors of entry 17, attempt 4 (commits ec80aff and c7274f0): the same
+larger mirror with dummies at l=4u, 1 kOhm in place of 4 kOhm between GATE_OUT and the
+output gates, and the zero resistors retuned. The gain of the collectors alone spread by
+0.44 % at ff_hot against 0.83 % (one sigma, ten seeds, schematic), and the drawn cell grew to
+263 by 160 um. The stability bench on the schematic collectors gave these margins for the two
+bus loops, each at the code where its bus carries only the pedestal, which is the worst case.
 
 ==========================  ==========  ==========  ==========
 Loop, zero resistor         tt          ss_cold     ff_hot
@@ -378,11 +378,15 @@ dump, 10 kOhm               58.7 deg    71.2 deg    65.6 deg
 
 With 16 kOhm the dump loop kept 5 degrees at code 0 at ss_cold, where it carries the whole
 current, and 12 kOhm gave 79.5 degrees there. With 24 and 12 kOhm every loop kept at least
-63.3 degrees at tt and 68.6 degrees at ff_hot on the schematic; ss_cold was not run. On the extracted collectors with 24 and
-10 kOhm, the output loop kept only 18 degrees at code 0 at ss_cold (crossover 15 MHz against
-7 MHz on the schematic), and IOUT oscillated at about 22 MHz in the step bench. The change was
-not kept. The extracted output loop must be measured with its own probes before the mirror is
-tried again. One zero resistor leaves little margin for a bus loop that runs both on the
-pedestal alone and on the whole current once the gate carries four times the capacitance, so
-a resistor that follows the bus current, or a larger pedestal, for which the supply leaves
-13 uA at tt, would give more.
+63.3 degrees at tt and 68.6 degrees at ff_hot on the schematic.
+
+On the extracted collectors with 24 and 10 kOhm the output loop kept only 18 degrees at code
+0 at ss_cold (crossover 15 MHz against 7 MHz on the schematic), and IOUT oscillated at about
+22 MHz in the step bench. The cause was the layout script, not the loop. The longer zero
+resistor made the resistor the tallest item in the capacitor row, and the script started each
+top-plate strap from the row's height, above the plates, so the three capacitors' top plates
+were left unconnected. That layout had not been through LVS, which then failed on gate_out,
+gate_dump and gate_cas. The strap now starts from each plate's own height. Drawn with it,
+the collectors pass DRC, LVS and their gain row, and the layout of the present collectors is
+unchanged by the fix. The mirror is not kept yet, because the extracted core has not been
+through the benches with it.

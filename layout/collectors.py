@@ -224,7 +224,8 @@ for row in rows:
         nets = device["nets"]
         if device["model"] == "cap_cmim":
             left = item["extent"][0]
-            item["terminals"] += [("above", nets[0], left + TOP_PLATE_AT, None, "topmetal"),
+            plate_top = item["extent"][2]
+            item["terminals"] += [("above", nets[0], left + TOP_PLATE_AT, plate_top, "topmetal"),
                                   ("below", nets[1], left + BOTTOM_PLATE_AT, None, "metal5")]
             continue
         if device["model"] == "rppd":
@@ -454,7 +455,7 @@ for index, row in enumerate(rows):
                             vn_columns=1, vn_rows=1), x, level_y)
                 landing(x, level_y, [METAL3, METAL4])
             elif style == "topmetal":
-                box(TOPMET1, x - 1.0, base + row["height"] - 2.0, x + 1.0, level_y)
+                box(TOPMET1, x - 1.0, base + y - 2.0, x + 1.0, level_y)
                 place(pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1",
                             vn_columns=1, vn_rows=1), x, level_y)
                 landing(x, level_y, [METAL3, METAL4])
