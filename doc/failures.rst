@@ -388,5 +388,13 @@ top-plate strap from the row's height, above the plates, so the three capacitors
 were left unconnected. That layout had not been through LVS, which then failed on gate_out,
 gate_dump and gate_cas. The strap now starts from each plate's own height. Drawn with it,
 the collectors pass DRC, LVS and their gain row, and the layout of the present collectors is
-unchanged by the fix. The mirror is not kept yet, because the extracted core has not been
-through the benches with it.
+unchanged by the fix.
+
+A sign-off run of that version (24 and 12 kOhm), stopped after the benches below, gave DNL
+within -0.15 to +0.11 LSB on all 30 runs and full scale within -0.75 to +0.99 % at tt and
++0.34 to +2.27 % at ff_hot on ten seeds each, and the stability bench kept 60.9 degrees at
+tt, 70.0 at ss_cold and 66.8 at ff_hot. The larger gates slow both bus loops, though. The
+step from code 31 to 32 settled in 52.8 ns at ff_hot (35.1 ns at tt, 10.3 ns at ss_cold),
+past the 50 ns of the specification, and at ss_cold the wake at code 63 took 247 ns with
+8.3 LSB of overshoot. The mirror is not kept. The bus loops need more bandwidth at ff_hot
+with the larger gates before it can be.
