@@ -462,9 +462,16 @@ take Newton steps without voltage limiting, so a node of low conductance jumps t
 the model gives NaN, which spreads through the matrix. A reltol of 1e-3 in place of the
 sign-off's 1e-4 converged code 32 by gmin stepping, but that eases the solver and was not kept.
 
-Still open: the stability bench's operating points at codes 32 and 63 on some mismatch samples
-and the powerdown bench at ff_hot with DVDD at 1.08 V converge only through the transient
-fallback, which stays in the [spice] init. signoff/pending lists them with their cost.
+Attempt 5, kept for the stability bench only: a start from nodesets on every node. The
+stability bench's operating points at codes 32 and 63, which took the transient fallback on
+some mismatch samples, now start from the node voltages at the end of a step in time to their
+code and converge by Newton iteration (entry 25, attempt 7). The benches that start a transient
+from one operating point keep the nodesets of benches/start.spice.
+
+Still open: the first operating point of the linearity bench at ff_hot sample 1 and of the
+fullscale bench at tt sample 3, and, in the crossings run of doc/crossings.rst, the powerdown
+bench at ff_hot with DVDD at 1.08 V converge only through the transient fallback, which stays
+in the [spice] init. signoff/pending lists the first two with their cost.
 
 22. The TEST feed-through left open in the sequencer's netlist
 --------------------------------------------------------------
@@ -566,10 +573,39 @@ its own bench, benches/tester.sp, run by `make tester` outside CI. The whole ram
 CPU (12,213 time points, 35 s of them for the pin codes), about 4.5 s for each ramp code; the
 short one takes 84 s.
 
-With the kept attempts, .ci/run on a clean clone of commit 32336e9 with JOBS=2 on two cores
-passed in 59 minutes and took 115.8 CPU minutes. The linearity and stability benches take 66
-of them, and the rest of the gap to 80 minutes needs operating points that converge by Newton
-iteration. signoff/pending lists it as ci-cost.
+With attempts 1 to 6, .ci/run on a clean clone of commit 32336e9 with JOBS=2 on two cores
+passed in 59 minutes and took 115.8 CPU minutes, the linearity and stability benches 66 of them.
+
+Attempt 7, kept: the stability bench in stages that hand on their node voltages. Hand runs of the
+sign-off's stability deck at tt, code 32, showed what Newton iteration needs. Two `op` commands in
+a row each took 6.4 s of gmin stepping, with or without the four nodesets, so ngspice starts
+every operating point afresh and keeps nothing of the last one. With a nodeset on each of the
+218 nodes at its solved value, the same point converged by Newton iteration in 0.05 s, and each
+`ac` then took 0.1 s. The values need not be exact: the set solved at tt, no mismatch, converged
+at ff_hot on sample 1 (other supply, other corner), but not at ss_cold on sample 3, and the set of
+code 0 did not converge at code 32; the set of one code served both output voltages. A
+search for a small subset found none: leaving out any 1/26 of the nodes brought gmin stepping
+back. So the bench is now benches/stability.sh, a command bench of four ngspice runs on the
+sign-off's header and netlist and one circuit (benches/stability.spice), hence one mismatch draw:
+the operating point at code 0 by gmin stepping, then the loops at codes 0, 32 and 63, each run
+started from the node voltages (wrnodev) that the run before wrote at the end of a 400 ns step
+in time to its code. On the sign-off's decks of tt, tt sample 3, ss_cold sample 2 and ff_hot, a
+run took 19 to 24 s of CPU against 83 to 478 s, every operating point after the first converged
+by Newton iteration, tt sample 3 (14 of 24 points by the transient fallback before) took no
+fallback, and the 24 phase margins and DC gains equal those of the sign-off run of commit
+2b95678 within 1e-4 degrees and 1e-5 dB. A planted stand-in ngspice in
+tests/test_stability_driver.py checks that a stage that crashes, reports an error, writes no
+node voltages or prints fewer than eight margins fails the bench.
+
+Attempt 8, kept: a truncation-error tolerance (trtol) of 20 in place of 7 in the linearity bench
+and the model bench's staircase, which read each code only after it has landed. Shorter slots
+were tried first and did not pay: at 250 and 300 ns a code a linearity run took the same CPU
+time as at 400 ns, because the 64 code edges take the time steps (6,172 time points and 19,916
+Newton iterations at tt sample 1, 92 % of the time in loading the devices). With trtol at 20 a
+run took 38, 45 and 57 s against 48, 55 and 70 s at tt, ss_cold and ff_hot, sample 1, and 40
+against 50 s at ff_hot without mismatch. The DNL and INL moved by less than 1e-5 LSB, and the
+landing figure went from 0.0014 to 0.0020 LSB at ff_hot without mismatch and stayed below 5e-5
+LSB on the three samples, against its 0.01 LSB.
 
 26. Bus loops in slew on a full-scale step
 ------------------------------------------
