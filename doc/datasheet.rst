@@ -440,11 +440,12 @@ layout/picture.py and layout/collectors_picture.py, not renders of every layer.
 7. Verification
 ---------------
 
-Each bench is a plain ngspice deck in benches/. The reference is an nMOS mirror on its own
-supply with 5 MOhm and 2 pF, and full scale, wake, step and start-up are judged against the
-current it really sinks. Every digital input reaches its pin through 1 kOhm with 1 ns edges.
-IOUT is loaded by a diode-connected pMOS (w=40u l=0.5u) with 1 pF that stands for the
-driver's input mirror, and ATEST is forced as a tester does.
+Each bench is a plain ngspice deck in benches/, except the stability bench, whose four decks
+benches/stability.sh writes from benches/stability.spice and its two control files. The
+reference is an nMOS mirror on its own supply with 5 MOhm and 2 pF, and full scale, wake, step
+and start-up are judged against the current it really sinks. Every digital input reaches its
+pin through 1 kOhm with 1 ns edges. IOUT is loaded by a diode-connected pMOS (w=40u l=0.5u)
+with 1 pF that stands for the driver's input mirror, and ATEST is forced as a tester does.
 
 ==========  =======================================================================
 Bench       What it runs
@@ -459,7 +460,8 @@ powerdown   deep power-down and standby side by side, supply and output currents
 noise       .noise at code 63, integrated from 1 kHz to 50 MHz
 whole       top cell with the sequencer: codes 0, 31, 32, 63 and 0 at the pins, then TEST,
             the one-hot codes and the ramp's codes 0 to 3 read at ATEST
-stability   loop gain of the four loops, probes placed between the leaf cells
+stability   loop gain of the four loops, probes placed between the leaf cells, in four
+            ngspice runs that hand on their node voltages (benches/stability.sh)
 startup     VDD ramp with PD low, reference before VDD and 1 us after it
 rules       tools/rules.py on the drawn cells
 model       the error and noise model's parameters and the 64-code staircase, same seed
@@ -510,11 +512,15 @@ output stack, and their attempts are in doc/failures.rst, entries 17 and 20. It 
 the cost of CI, which is above its 80 CPU minutes (section 9 and doc/failures.rst, entry 25).
 
 The operating point at code 0 converges by gmin stepping, and every bench that changes the
-code does so in time from there, as a tester does (doc/failures.rst, entry 21). Operating
-points at other codes (the stability bench at codes 32 and 63) and the powerdown bench in
-power-down at ff_hot with DVDD at 1.08 V can still need ngspice's transient fallback, which
-the sign-off's [spice] init sets to 1 ns steps over 2 us (doc/failures.rst, entries 18 and
-21); the sign-off notes each bench where it was taken, and signoff/pending lists them.
+code does so in time from there, as a tester does (doc/failures.rst, entry 21). The stability
+bench runs in four stages (benches/stability.sh): the operating point at code 0 by gmin
+stepping, then the loops at codes 0, 32 and 63, each stage started from nodesets on every node
+at the voltages that the stage before it wrote after a step in time to its code, so that each
+of its 24 operating points converges by Newton iteration (doc/failures.rst, entry 25, attempt
+7). The first operating point of the linearity bench at ff_hot sample 1 and of the fullscale
+bench at tt sample 3 still needs ngspice's transient fallback, which the sign-off's [spice]
+init sets to 1 ns steps over 2 us (doc/failures.rst, entries 18 and 21); the sign-off notes
+each bench where it was taken, and signoff/pending lists them.
 
 9. Cost of CI
 -------------

@@ -367,17 +367,23 @@ change of the output stack's power-down scheme; X4, X5 and X7 are taken here.
        and the wake and step benches start at code 0, whose operating point converges by
        gmin stepping. The benches then took the time steps that their waveforms need, the
        stability bench fewer AC points, and the whole ramp of the tester procedure became
-       its own bench outside CI (doc/failures.rst, entry 25).
+       its own bench outside CI. The stability bench then ran in four stages that start
+       each operating point from nodesets on every node, and the linearity bench and the
+       model's staircase took a truncation-error tolerance of 20 (doc/failures.rst,
+       entry 25).
      - user time of .ci/run, recorded in the datasheet, section 9
      - missed: 115.8 CPU minutes against 80 (59 minutes on two cores) on a clean clone of
        commit 32336e9, listed in signoff/pending (ci-cost)
    * - X5
      - The stability margins stand on a transient-fallback operating point.
      - minor
-     - Not cured: the stability bench's operating points at codes other than 0 still need
-       the fallback (doc/failures.rst, entry 21, attempt 2).
+     - Each stage of the stability bench starts from nodesets on every node, the node
+       voltages that the stage before it wrote after a step in time to its code, and its
+       24 operating points converge by Newton iteration (doc/failures.rst, entry 25,
+       attempt 7). The margins equal the fallback ones within 1e-4 degrees.
      - sign-off notes
-     - listed in signoff/pending
+     - fixed for the stability bench; the first operating point of one linearity and one
+       fullscale sample still takes the fallback, listed in signoff/pending
    * - X6
      - The crossings of doc/crossings.rst were run on the schematic collectors.
      - minor
