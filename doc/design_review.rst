@@ -387,11 +387,11 @@ change of the output stack's power-down scheme; X4, X5 and X7 are taken here.
    * - X6
      - The crossings of doc/crossings.rst were run on the schematic collectors.
      - minor
-     - Run on the drawn collectors before their buffered Miller compensation
-       (doc/crossings.rst, section 2); no crossing added a failure. To run again on the
-       present collectors.
+     - Run on the drawn collectors before their buffered Miller compensation and again
+       on the compensated collectors of commit 88d0736 (doc/crossings.rst, sections 2 and
+       3); no crossing added a failure. To run again once X1 and X3 change the collectors.
      - doc/crossings.rst
-     - open until X1 to X3 land
+     - done for the present collectors, open until X1 and X3 land
    * - X7
      - .ci/run installed into the system Python, which a distribution's python3 refuses.
      - minor

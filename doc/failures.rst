@@ -469,9 +469,10 @@ code and converge by Newton iteration (entry 25, attempt 7). The benches that st
 from one operating point keep the nodesets of benches/start.spice.
 
 Still open: the first operating point of the linearity bench at ff_hot sample 1 and of the
-fullscale bench at tt sample 3, and, in the crossings run of doc/crossings.rst, the powerdown
-bench at ff_hot with DVDD at 1.08 V converge only through the transient fallback, which stays
-in the [spice] init. signoff/pending lists the first two with their cost.
+fullscale bench at tt sample 3 converge only through the transient fallback, which stays in
+the [spice] init, and signoff/pending lists them with their cost. The powerdown bench at
+ff_hot with DVDD at 1.08 V, which needed it before, converged without it in the crossings run
+on the compensated collectors (doc/crossings.rst).
 
 22. The TEST feed-through left open in the sequencer's netlist
 --------------------------------------------------------------
