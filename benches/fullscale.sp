@@ -37,7 +37,7 @@ XALOAD ATEST ALOADS 0 mirror_load
 VALOAD ALOADS 0 {vdd}
 
 * ---- operating point from the working state -------------------------------------
-.nodeset v(xdut.xcore.vg)={vg_start} v(iref)={vg_start} v(xdut.xcore.xgb.replica_gate)={vg_start} v(xdut.xcore.xgb.join)={vdd}
+.include benches/start63.spice
 
 .control
 set num_threads=1

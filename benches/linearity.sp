@@ -42,11 +42,12 @@ VCODE  CODE   0 PWL(0 0
 * ---- operating point from the working state -------------------------------------
 .include benches/start.spice
 
-* KLU solves this run about a sixth faster than the default solver, with the same currents.
 * A truncation-error tolerance of 20 in place of 7 takes a fifth fewer Newton iterations on the
-* code edges; each code is read after it has landed, and the DNL and INL moved by less than
-* 1e-5 LSB at tt, ss_cold and ff_hot (doc/failures.rst, entry 25, attempt 8).
-.options klu trtol=20
+* code edges. Each code is read after it has landed, and the DNL and INL moved by less than
+* 1e-5 LSB at tt, ss_cold and ff_hot (doc/failures.rst, entry 25, attempt 8). KLU solved this
+* run a sixth faster but took the first operating point into the transient fallback at ff_hot
+* sample 1, which the default solver finds by gmin stepping (entry 21, attempt 6).
+.options trtol=20
 
 BD0    D0S    0 V = {dvdd}*pin(v(code), 1)
 BD1    D1S    0 V = {dvdd}*pin(v(code), 2)

@@ -6,7 +6,7 @@
 # nodesets alone the whole DAC converges only by gmin stepping, 5 to 7 s a point, or by the
 # transient fallback. So the bench runs in stages, each a deck of its own on the same header,
 # netlist and circuit (benches/stability.spice), hence the same mismatch draws:
-#   start   the operating point at code 0 by gmin stepping (benches/stability_op.spice)
+#   start   the operating point at code 0 from the nodesets of benches/start.spice
 #   code0   the four loops at code 0 from its node voltages, then a step in time to code 32
 #   code32  the loops at code 32 from the node voltages at the end of that step, then to 63
 #   code63  the loops at code 63 and the auxamp tail headroom
@@ -18,7 +18,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 run=${SIGNOFF_DIR:?stability.sh runs under signoff, which sets SIGNOFF_DIR}
 header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
-for file in "$header" "$netlist" "$root/benches/stability.spice" \
+for file in "$header" "$netlist" "$root/benches/stability.spice" "$root/benches/start.spice" \
             "$root/benches/stability_op.spice" "$root/benches/stability_loops.spice"; do
   [ -f "$file" ] || { echo "stability.sh: missing $file" >&2; exit 1; }
 done
@@ -39,6 +39,9 @@ stage() {
     if [ -n "$start" ]; then
       grep -q '^\.ic ' "$start" || fail "$start holds no node voltages"
       sed -n 's/^\.ic /.nodeset /p' "$start"
+    else
+      # the core's working-state nodesets, at the leaf cells' paths of this bench
+      sed -n 's/xdut\.xcore\.//g; /^\.nodeset /p' "$root/benches/start.spice"
     fi
     echo ".include $root/benches/$control"
     echo ".end"

@@ -1,10 +1,9 @@
 * ======================================================================
 * stability_op.spice  first stage of the stability bench: the operating point at code 0
 * ======================================================================
-* From the four gate-bias nodesets alone, Newton iteration fails and gmin stepping finds the
-* point (doc/failures.rst, entry 18). Its node voltages start the next stage.
-
-.nodeset v(vg)={vg_start} v(iref)={vg_start} v(xgb.replica_gate)={vg_start} v(xgb.join)={vdd}
+* The nodesets are those of benches/start.spice, which stability.sh writes into the deck with
+* the leaf cells' paths. From the four gate-bias nodesets alone the point took the transient
+* fallback at tt sample 2. Its node voltages start the next stage.
 
 .control
 set num_threads=1

@@ -468,11 +468,24 @@ some mismatch samples, now start from the node voltages at the end of a step in 
 code and converge by Newton iteration (entry 25, attempt 7). The benches that start a transient
 from one operating point keep the nodesets of benches/start.spice.
 
-Still open: the first operating point of the linearity bench at ff_hot sample 1 and of the
-fullscale bench at tt sample 3 converge only through the transient fallback, which stays in
-the [spice] init, and signoff/pending lists them with their cost. The powerdown bench at
-ff_hot with DVDD at 1.08 V, which needed it before, converged without it in the crossings run
-on the compensated collectors (doc/crossings.rst).
+Attempt 6, kept: the solver and the nodesets of each remaining first point. The sign-off run
+of commit 88d0736 left three operating points to the fallback: the first of the linearity
+bench at ff_hot sample 1, of the fullscale bench at tt sample 3, and of the stability bench's
+first stage at tt sample 2. The linearity point converged by gmin stepping with the default
+sparse solver in place of KLU, and so did the model bench's staircase at tt sample 2, whose KLU
+had been taken from the linearity bench in that commit. Without KLU the first point of every
+one of the 30 linearity samples converged, 24 by gmin stepping and 6 by Newton iteration. The
+fullscale bench starts at code 63, where benches/start.spice sets the logic to its code-0
+rails and the four gate-bias nodesets alone fail at tt sample 3. benches/start63.spice holds
+the same nodesets at code 63, and from it every one of the 30 fullscale samples converged, 23 by
+gmin stepping. The stability bench's first stage takes the nodesets of benches/start.spice at
+its leaf cells' paths, and converged on all 12 of its corners and samples. Each was an
+operating point alone from the deck that the sign-off wrote, on the extracted cells.
+
+The powerdown bench at ff_hot with DVDD at 1.08 V, which needed the fallback before, converged
+without it in the crossings run on the compensated collectors (doc/crossings.rst). The
+fallback stays in the [spice] init for an operating point that still needs it, and the
+sign-off notes each bench where it was taken.
 
 22. The TEST feed-through left open in the sequencer's netlist
 --------------------------------------------------------------

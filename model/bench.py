@@ -302,11 +302,11 @@ def main():
             "one-hot and one-cold codes, output step and wake", codes, pd, vout, stop, 2,
             "parameters.dat", root), folder)
         fallbacks += simulate("noise", noise_deck("noise.dat", root), folder)
-        # read after each code has landed, with the linearity bench's solver and
-        # truncation-error tolerance (doc/failures.rst, entry 25, attempt 8)
+        # read after each code has landed, with the linearity bench's truncation-error
+        # tolerance (doc/failures.rst, entry 25, attempt 8)
         fallbacks += simulate("staircase", transient_deck(
             "all 64 codes stepped in time", staircase, pwl([(0, 0)]), steady,
-            transfer.CODES * SLOT, 20, "staircase.dat", root, options="klu trtol=20"), folder)
+            transfer.CODES * SLOT, 20, "staircase.dat", root, options="trtol=20"), folder)
         figures = report(folder)
     except (SimulationError, RecordError, ValueError) as problem:
         print(f"model bench: {problem}", file=sys.stderr)
