@@ -505,55 +505,50 @@ yield over 300 seeds at every corner, from the model alone, is in doc/model_yiel
 -------------
 
 signoff/pending lists every row and part that is not met or not built yet, each with its
-best figure. It holds the wake at ss_cold on the extracted collectors, on the nominal run and
-on every seed, the wake and start-up overshoot, the full-scale step, and the two mismatch
-seeds whose code 32 lands more than 3 % high. These come from the power-down scheme of the
-output stack, and their attempts are in doc/failures.rst, entries 17 and 20. It also holds
-the cost of CI, which is above its 80 CPU minutes (section 9 and doc/failures.rst, entry 25).
+best figure. It holds the wake overshoot at ss_cold and the start-up overshoot, which come from
+the power-down scheme of the output stack and from a bus that rails before its loop is up.
+Their attempts are in doc/failures.rst, entries 17 and 26.
 
-The operating point at code 0 converges by gmin stepping, and every bench that changes the
-code does so in time from there, as a tester does (doc/failures.rst, entry 21). The stability
-bench runs in four stages (benches/stability.sh): the operating point at code 0 by gmin
-stepping, then the loops at codes 0, 32 and 63, each stage started from nodesets on every node
-at the voltages that the stage before it wrote after a step in time to its code, so that each
-of its 24 operating points converges by Newton iteration (doc/failures.rst, entry 25, attempt
-7). The first operating point of the linearity bench at ff_hot sample 1 and of the fullscale
-bench at tt sample 3 still needs ngspice's transient fallback, which the sign-off's [spice]
-init sets to 1 ns steps over 2 us (doc/failures.rst, entries 18 and 21); the sign-off notes
-each bench where it was taken, and signoff/pending lists them.
+The operating point at code 0 converges by gmin stepping from the nodesets of
+benches/start.spice, and every bench that changes the code does so in time from there, as a
+tester does (doc/failures.rst, entry 21). The fullscale bench starts at code 63 from
+benches/start63.spice. The stability bench runs in four stages (benches/stability.sh): the
+operating point at code 0, then the loops at codes 0, 32 and 63, each stage started from
+nodesets on every node at the voltages that the stage before it wrote after a step in time to
+its code, so that its 24 operating points converge by Newton iteration (doc/failures.rst, entry
+25, attempt 7). In the sign-off run of section 9 no operating point took ngspice's transient
+fallback. The sign-off's [spice] init keeps it at 1 ns steps over 2 us for a point that would
+still need it, and the sign-off notes each bench where it is taken.
 
 9. Cost of CI
 -------------
 
-.ci/run on a clean clone of commit 32336e9, with an empty HOME and JOBS=2 on two cores
-(``taskset -c 0,1``), passed in 59 minutes 1 second and took 114.9 minutes of user CPU time and
-0.9 minutes of system time, against the 80 CPU minutes that CI allows (signoff/pending, row
-ci-cost). Its sign-off table is the same as that of section 4, row for row. The table gives the
-time of each bench's runs in that run, from the times at which the sign-off wrote each run's
-deck and its log's last line. With a core for each run, as there was, this is its CPU time
-within a few percent.
+.ci/run on a clean clone of commit d09a8db, with an empty HOME and JOBS=2 on two cores
+(``taskset -c 0,1``), passed in 33 minutes 9 seconds and took 64.9 minutes of user CPU time and
+0.6 minutes of system time, inside the 80 CPU minutes that CI allows. Its sign-off table is the
+same as that of section 4, row for row. The table gives the time of each bench's runs in that run,
+from the times at which the sign-off wrote each run's deck and its log's last line. With a core
+for each run, as there was, this is its CPU time within a few percent.
 
 ==========  =====  ==========  ==================================================
 Bench       Runs   Minutes     What dominates
 ==========  =====  ==========  ==================================================
-linearity   30     35.7        64 code edges and their settling, reltol 1e-4
-stability   12     30.6        24 operating points a run by gmin stepping
-wake        12     11.9        three wakes of 2.5 us each
-model       4      8.3         one-hot codes, wake and the 64-code staircase
-whole       4      7.0         the sequencer's standard cells as transistors
-step        12     4.0
-fullscale   30     3.9         one DC sweep of the pin
-powerdown   4      3.4         the transient fallback at ff_hot, DVDD 1.08 V
-faults      4      2.3         the whole bench and the model once more
-startup     3      2.2
-flow        1      1.5         the stock OpenROAD flow, two corners
-other       10     1.1         stepfs, noise, supply, rules, sequencer
+linearity   30     24.0        64 code edges, trtol 20
+wake        12     9.3         three wakes of 2.5 us each
+model       4      6.1         one-hot codes, wake and the 64-code staircase
+whole       4      5.5         the sequencer's standard cells as transistors
+step        12     3.6
+stability   12     3.3         one operating point by gmin stepping a run
+fullscale   30     2.7         one DC sweep of the pin
+powerdown   4      2.3
+faults      4      3.0         the whole bench and the model once more
+startup     3      1.9
+flow        1      1.1         the stock OpenROAD flow, two corners
+other       48     1.9         ladder weights, collector gain, stepfs, noise, others
 ==========  =====  ==========  ==================================================
 
-The cells' own configurations, the unit tests, the layout scripts and the synthesis add about
-2 minutes. That run simulated the collectors before their buffered Miller compensation. In the
-sign-off run of section 4 the stability bench took 36.5 minutes, because its operating points
-needed the transient fallback 21 times on the three tt seeds (signoff/pending), and the other
-benches took about as long as in the table. .ci/run on a clean clone of commit 80f2d25, with
-the compensated collectors and JOBS=6 on this 8-core machine, passed in 23 minutes 16 seconds
-and took 112.8 minutes of user CPU time. The attempts to bring the total under 80 minutes are in doc/failures.rst, entry 25.
+The unit tests, the layout scripts and the synthesis take under a minute. The stability bench
+took 30.6 minutes on commit 32336e9 and the linearity bench 35.7, when every operating point
+of the stability bench was found by gmin stepping or the transient fallback and the linearity
+bench ran at the default truncation-error tolerance. The attempts that brought the total
+under 80 minutes are in doc/failures.rst, entry 25.

@@ -372,18 +372,20 @@ change of the output stack's power-down scheme; X4, X5 and X7 are taken here.
        model's staircase took a truncation-error tolerance of 20 (doc/failures.rst,
        entry 25).
      - user time of .ci/run, recorded in the datasheet, section 9
-     - missed: 115.8 CPU minutes against 80 (59 minutes on two cores) on a clean clone of
-       commit 32336e9, listed in signoff/pending (ci-cost)
+     - fixed: 65.5 CPU minutes against 80 (33 minutes on two cores) on a clean clone of
+       commit d09a8db, no row's corners or samples reduced
    * - X5
      - The stability margins stand on a transient-fallback operating point.
      - minor
      - Each stage of the stability bench starts from nodesets on every node, the node
        voltages that the stage before it wrote after a step in time to its code, and its
        24 operating points converge by Newton iteration (doc/failures.rst, entry 25,
-       attempt 7). The margins equal the fallback ones within 1e-4 degrees.
-     - sign-off notes
-     - fixed for the stability bench; the first operating point of one linearity and one
-       fullscale sample still takes the fallback, listed in signoff/pending
+       attempt 7). The margins equal the fallback ones within 1e-4 degrees. The linearity
+       bench and the model's staircase use the default solver, whose gmin stepping finds the
+       point where KLU's did not, and the fullscale bench starts from code-63 nodesets
+       (doc/failures.rst, entry 21, attempt 6).
+     - sign-off notes of the CI run of commit d09a8db, and the stages' own logs
+     - fixed: no operating point of that run took the fallback
    * - X6
      - The crossings of doc/crossings.rst were run on the schematic collectors.
      - minor

@@ -621,6 +621,12 @@ against 50 s at ff_hot without mismatch. The DNL and INL moved by less than 1e-5
 landing figure went from 0.0014 to 0.0020 LSB at ff_hot without mismatch and stayed below 5e-5
 LSB on the three samples, against its 0.01 LSB.
 
+With attempts 1 to 8 and the starting points of entry 21, attempt 6, .ci/run on a clean clone
+of commit d09a8db with JOBS=2 on two cores passed in 33 minutes and took 65.5 CPU minutes,
+linearity 24.0, wake 9.3 and model 6.1 of them, and stability 3.3 against 30.6 (datasheet,
+section 9). The KLU solver had made the linearity bench a sixth faster, and its removal took
+part of the gain of attempt 8 back.
+
 26. Bus loops in slew on a full-scale step
 ------------------------------------------
 

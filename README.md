@@ -45,9 +45,9 @@ and, in the whole bench, the sequencer's standard cells, which the sign-off repo
 schematic". The rows that it missed stand in signoff/pending with their reasons and best
 figures, and the design is not signed off. The drawn cells alone (`signoff run
 signoff/ladder.toml` and `signoff run signoff/collectors.toml`) end SIGNOFF PASS. The whole of
-.ci/run took 116 CPU minutes and 59 minutes on two cores on the collectors before their
-buffered Miller compensation, more than the 80 CPU minutes that CI allows (datasheet,
-section 9).
+.ci/run took 65.5 CPU minutes and 33 minutes on two cores (commit d09a8db), inside the 80 CPU
+minutes that CI allows (datasheet, section 9). The sign-off run of commit d09a8db gave the
+same table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
