@@ -552,3 +552,21 @@ took 30.6 minutes on commit 32336e9 and the linearity bench 35.7, when every ope
 of the stability bench was found by gmin stepping or the transient fallback and the linearity
 bench ran at the default truncation-error tolerance. The attempts that brought the total
 under 80 minutes are in doc/failures.rst, entry 25.
+
+The table below compares the sign-off figures of commit cf162a8, the last before the cost was
+cut, with those of the run above. The staged stability bench gave the margins of the old one
+within 1e-4 degrees, and trtol moved the DNL and INL by less than 1e-5 LSB (doc/failures.rst,
+entry 25). The differences come from the buffered Miller compensation of the collectors in
+between (doc/failures.rst, entry 26), which raised the margins and added devices, so every
+mismatch sample after them draws anew.
+
+==========================  ==========  ==========  ==========
+Figure                      cf162a8     d09a8db     Limit
+==========================  ==========  ==========  ==========
+DNL, worst of 30 samples    +0.157      +0.156      ±0.5 LSB
+INL, worst of 30 samples    -0.238      -0.179      ±0.75 LSB
+full scale, 30 samples      -2.77 to    -2.14 to    ±3 %
+                            +2.92       +2.66
+phase margin, nominal       62.8        67.0        60 deg
+phase margin, samples       62.2        66.8        60 deg
+==========================  ==========  ==========  ==========
