@@ -84,13 +84,21 @@ while n lt 3
     if error[k] gt 0
       break
     end
+    if time[k] lt t_fall
+      break
+    end
     let k = k - 1
   end
 * The band is crossed between samples k and k + 1; the crossing is interpolated, so the figure
-* does not depend on the time step.
-  let t_cross = time[k]
-  if k lt last
-    let t_cross = time[k] + (time[k+1] - time[k])*error[k]/(error[k] - error[k+1])
+* does not depend on the time step. A current that never leaves the band after PD falls, as
+* at code 0, settles at once. The search stops at the fall, because the interpolation across
+* two samples inside the band gave figures from 0 to 15 us at code 0.
+  let t_cross = t_fall
+  if error[k] gt 0
+    let t_cross = time[k]
+    if k lt last
+      let t_cross = time[k] + (time[k+1] - time[k])*error[k]/(error[k] - error[k+1])
+    end
   end
   let settle_all[n] = (t_cross - t_fall)*1e9
   if settle_all[n] lt 0

@@ -338,7 +338,9 @@ change of the output stack's power-down scheme; X4, X5 and X7 are taken here.
        in doc/failures.rst, entry 27; drawn with the compensation of X2 it met wake and
        wake_overshoot but lost full scale and the step's landing on the new mismatch draws,
        so it is not kept until X3 is fixed. With the compensation of X2 alone the wake is met
-       (118.1 ns at ss_cold) and its overshoot is 3.4 LSB.
+       (118.1 ns at ss_cold) and its overshoot is 3.4 LSB. A start-up hold of the output
+       stack with a full-scale preset of the cascode gate met both overshoot rows on the
+       schematic and is not drawn yet (doc/failures.rst, entry 29).
      - rows wake, wake_corners, wake_overshoot, wake_seeds, startup_overshoot, dark
      - open, listed in signoff/pending
    * - X2
@@ -354,9 +356,12 @@ change of the output stack's power-down scheme; X4, X5 and X7 are taken here.
      - Code 0 sinks 0.8 LSB (1.27 uA at ff_hot), which adds 1.3 % to full scale; two
        step_seeds samples land over 3 % high at code 32.
      - serious
-     - To come: the pedestal's residue kept out of IOUT, then the larger output mirror.
+     - To come: the pedestal's residue kept out of IOUT, then the larger output mirror. A
+       first cut with a 0.85 uA pedestal and TAP held at BUS_OUT, drawn and extracted, met
+       0.3 LSB on every seed but slowed the step to code 1 or broke the model's agreement on
+       one seed, and was not kept (doc/failures.rst, entry 28).
      - rows fullscale, step_seeds, an own row on the code-0 current
-     - open, listed in signoff/pending
+     - open
    * - X4
      - CI cost 230 CPU minutes, 196 of them in the linearity bench, whose operating points
        failed Newton iteration at every point of its 1,260-point sweep.

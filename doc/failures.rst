@@ -718,3 +718,72 @@ outside its 3 % check. Code 0 at that seed sank 1.58 uA, so the pedestal's resid
 overshot by 49.9 LSB at ff_hot and the standby supply was 138 uA at tt. The version is kept on
 its own line of work and not in the design, because the residue of X3 must be taken out of IOUT
 first, and the whole bench's time step at the strobe edges needs its own cure.
+
+28. Code-0 current from the pedestal's copy, first cut
+------------------------------------------------------
+
+At code 0 the output bus carries only its pedestal, which the x4 mirror copies to TAP with its
+own mismatch, and the cascode's code-0 current leaves at IOUT_INT, where the keep-alive takes
+back all but 0.5 uA of it. On the schematic collectors a bench of code 0 into the load diode
+(benches/zero.sp on branch explore-zero) read 0.709, 0.547 and 1.100 uA at tt, ss_cold and
+ff_hot, and 0.934 to 1.800 uA on ten ff_hot seeds, against the 0.47 uA (0.3 LSB) of the plan.
+Hand runs put the mirror's gain on its 22 uA code-0 copy at 4.065 to 4.199 on those seeds, so
+the spread scales with the pedestal. The keep-alive also loses about 7 % of its current at
+ff_hot when the diode holds the pin near VDD.
+
+First cut, on branch explore-zero: the output pedestal falls from about 5 to 0.85 uA
+(xped_out w=10u l=4u), the returns and the keep-alive are resized with it at l=4u, the
+cascode amplifier holds TAP at BUS_OUT instead of VBUS, and xcas is halved. The cell needs no
+new device, so layout/collectors.py draws it as it stands (138.14 by 142.35 um, DRC and LVS
+pass). Two sign-off runs of the whole configuration (JOBS=6, extracted ladder and collectors)
+were made with a row zero_code on the zero bench, ten seeds at each corner.
+
+===========================  ========================  ========================  ============
+Figure                       first cut                 returns 0.6, keep 1.5     limit
+===========================  ========================  ========================  ============
+code-0 current, 30 seeds     at most 0.179 LSB         at most 0.223 LSB         0.3 LSB
+landing of code 1, tt seeds  0.0101 to 0.0117 LSB      within 0.01 LSB           0.01 LSB
+model against transistors    no value (landing)        0.150 LSB, tt sample 1    0.1 LSB
+wake overshoot, ss_cold      5.15 LSB                  4.68 LSB                  3 LSB
+start-up overshoot           3.55 LSB, ss_cold         3.52 LSB, ss_cold         3 LSB
+step 31 to 32, ss_cold       40.5 ns                   40.1 ns                   50 ns
+===========================  ========================  ========================  ============
+
+With 0.5 uA in the cascode at code 0 the step to code 1 was still moving at the end of its
+400 ns slot, the only code that did. Four returns of 0.6 of the pedestal and a keep-alive of
+1.5 leave 1.36 uA in the cascode, and code 1 then landed, but the model's agreement failed on
+one seed, where the sum of the one-hot weights missed code 63 by 0.36 LSB, and three ss_cold
+seeds read a code-0 current within 0.0005 LSB of zero, so their pin had left the load. The
+wake overshoot rose because TAP now follows the rise of BUS_OUT at wake. Not kept: the code-0
+current is met, but the cut breaks a row that the design meets now. The next attempt keeps the
+cascode's code-0 current off IOUT with a margin that holds on every seed, and finds why the
+one-hot weights stop adding up near code 0.
+
+The wake bench's search for the last sample outside 1 LSB could run back past PD's fall at
+code 0, where on the first cut no sample after the fall leaves the band, and it gave up to
+15 us there. It now stops at the fall and gives 0 ns when the current never leaves the band.
+On the present cell the code-0 current leaves the band for about 2 ns after the fall, and
+wake runs at tt and ss_cold with the corrected search gave the same figures as before (1.5 and
+1.9 ns at code 0, 105.7 and 118.1 ns at code 63).
+
+29. Start-up hold of the output stack, first cut on the schematic
+-------------------------------------------------------------------
+
+At ff_hot, reference before VDD, BUS_OUT rises to 1.14 V while its loop is not yet up,
+GATE_OUT climbs to 0.45 V to pull it back, and the x4 mirror copies that gate into IOUT, which
+peaks at 171 uA on the schematic (startup_overshoot 43.9 LSB). At ss_cold the cascode gate is
+preset from GATE_DUMP, 0.23 to 0.29 V below its code-63 level, so TAP falls into triode at
+every release and at every wake, and its recharge is the wake overshoot of 2.93 LSB.
+
+First cut, on branch explore-clamp and on the schematic only: a timer charged from VTAIL holds
+the output stack for about 200 ns after VTAIL comes alive. During the hold an nMOS follower
+lifts TAP from VDD above the cascode, so IOUT stays dark while the mirror keeps its gate and
+sources, and a transmission gate parts the cascode amplifier from GATE_CAS. The cascode is
+preset from a replica of its gate at full-scale current density (GATE_PRE) in place of
+GATE_DUMP. The new devices sit at the end of the cell, so every earlier device keeps its
+mismatch draw. On the schematic, without mismatch, the start-up overshoot fell to 0.24 to 0.49
+LSB at every corner and reference order, the wake overshoot at ss_cold, code 63, to 0.00 LSB,
+the worst phase margin moved from 68.97 to 68.87 degrees at tt, the linearity and step benches
+were unchanged, and the standby supply rose by 7 uA. The bus loops still rail behind the hold
+(BUS_OUT at 1.14 V), which the plan asks to avoid. Not kept yet: the cell is not drawn, and
+nothing has run on the extracted collectors or on the mismatch seeds.
