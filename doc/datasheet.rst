@@ -547,7 +547,14 @@ flow        1      1.1         the stock OpenROAD flow, two corners
 other       48     1.9         ladder weights, collector gain, stepfs, noise, others
 ==========  =====  ==========  ==================================================
 
-The unit tests, the layout scripts and the synthesis take under a minute. The stability bench
+The unit tests, the layout scripts and the synthesis take under a minute. The same command on
+a clean clone of commit 1122aa8, whose only change to what CI runs is the wake bench's search
+(doc/failures.rst, entry 28), passed in 40 minutes 30 seconds and took 78.8 minutes of user and
+0.7 minutes of system CPU time, with the same sign-off table. Every bench took about a fifth
+longer than in the table (linearity 30.0, wake 10.9 and model 8.4 minutes), while the
+simulations of other work ran on two of the machine's other six cores. The CPU time of .ci/run
+thus moves by about a fifth with the load on the machine, and on a loaded machine it stays only
+just inside its 80 minutes. The stability bench
 took 30.6 minutes on commit 32336e9 and the linearity bench 35.7, when every operating point
 of the stability bench was found by gmin stepping or the transient fallback and the linearity
 bench ran at the default truncation-error tolerance. The attempts that brought the total

@@ -378,7 +378,8 @@ change of the output stack's power-down scheme; X4, X5 and X7 are taken here.
        entry 25).
      - user time of .ci/run, recorded in the datasheet, section 9
      - fixed: 65.5 CPU minutes against 80 (33 minutes on two cores) on a clean clone of
-       commit d09a8db, no row's corners or samples reduced
+       commit d09a8db, and 79.5 on commit 1122aa8 with other simulations on the machine, no
+       row's corners or samples reduced
    * - X5
      - The stability margins stand on a transient-fallback operating point.
      - minor

@@ -45,8 +45,9 @@ and, in the whole bench, the sequencer's standard cells, which the sign-off repo
 schematic". The rows that it missed stand in signoff/pending with their reasons and best
 figures, and the design is not signed off. The drawn cells alone (`signoff run
 signoff/ladder.toml` and `signoff run signoff/collectors.toml`) end SIGNOFF PASS. The whole of
-.ci/run took 65.5 CPU minutes and 33 minutes on two cores (commit d09a8db), inside the 80 CPU
-minutes that CI allows (datasheet, section 9). The sign-off run of commit d09a8db gave the
+.ci/run took 65.5 CPU minutes and 33 minutes on two cores (commit d09a8db), and 79.5 CPU
+minutes on commit 1122aa8 with other simulations on the machine, inside the 80 CPU minutes
+that CI allows (datasheet, section 9). The sign-off run of commit d09a8db gave the
 same table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
