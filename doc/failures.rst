@@ -625,7 +625,10 @@ With attempts 1 to 8 and the starting points of entry 21, attempt 6, .ci/run on 
 of commit d09a8db with JOBS=2 on two cores passed in 33 minutes and took 65.5 CPU minutes,
 linearity 24.0, wake 9.3 and model 6.1 of them, and stability 3.3 against 30.6 (datasheet,
 section 9). The KLU solver had made the linearity bench a sixth faster, and its removal took
-part of the gain of attempt 8 back.
+part of the gain of attempt 8 back. A later run of commit 1122aa8 took 79.5 CPU minutes, every
+bench about a fifth slower, while other simulations ran on the machine, so the margin under 80
+minutes is small on a loaded machine, and the linearity bench (30 minutes there) is where the
+next cut should come from.
 
 26. Bus loops in slew on a full-scale step
 ------------------------------------------
