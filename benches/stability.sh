@@ -63,20 +63,21 @@ margins() {
   [ "$found" -eq 8 ] || fail "$1 printed $found phase margins, not 8"
 }
 
+# hand_on NAME NEXT: the node voltages that stage NAME wrote start the stage at code NEXT
+hand_on() {
+  [ -s next.ic ] || fail "$1 wrote no node voltages"
+  mv next.ic "code$2.ic"
+}
+
 stage start 0 0 stability_op.spice
-[ -s next.ic ] || fail "start wrote no node voltages"
-mv next.ic code0.ic
+hand_on start 0
 
-stage code0 0 32 stability_loops.spice code0.ic
-margins code0
-[ -s next.ic ] || fail "code0 wrote no node voltages"
-mv next.ic code32.ic
-
-stage code32 32 63 stability_loops.spice code32.ic
-margins code32
-[ -s next.ic ] || fail "code32 wrote no node voltages"
-mv next.ic code63.ic
-
-stage code63 63 63 stability_loops.spice code63.ic
-margins code63
+for step in "0 32" "32 63" "63 63"; do
+  read -r code next <<< "$step"
+  stage "code$code" "$code" "$next" stability_loops.spice "code$code.ic"
+  margins "code$code"
+  if [ "$next" != "$code" ]; then
+    hand_on "code$code" "$next"
+  fi
+done
 grep -qE '^([a-z]+[0-9]*\.)?tail_margin_cas += ' code63.log || fail "code63 printed no tail headroom"
