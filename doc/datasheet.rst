@@ -66,9 +66,31 @@ deep power-down     PD high, reference off      leakage only, VTAIL held at VDD
 ==================  ==========================  ==============================================
 
 In both power-down states VG is clamped to VDD, every switch gate sits at VDD, the output
-mirror's sources are open and the cascode is off, so IOUT and ATEST sink at most 2 nA
-(section 4). When PD falls the driver's boosted sink pulls VG down until its detector sees
-the replica level, and the replica gate joins VG about 10 ns later.
+mirror's sources are open and the cascode is off, so IOUT and ATEST sink at most 2 nA at
+ff_hot while both pins rest on diode loads to VDD, as in the powerdown bench (section 4).
+A pin held low is outside that figure. The IOUT gate of the test mux stays closed in
+power-down, so IOUT_INT follows IOUT, and the off ATEST gate and the off output stack leak
+whenever one pin is held low and the other sits high. In deep power-down at ff_hot, code 0,
+VDD and DVDD at 1.32 V:
+
+==============  ==============  ==============================================
+IOUT            ATEST           Current at the pins
+==============  ==============  ==============================================
+diode load      diode load      1.8 nA into IOUT, 1.3 nA into ATEST
+held at 0.45 V  diode load      40.7 nA out of IOUT, 33.8 nA of it into ATEST
+diode load      held at 0.45 V  33.9 nA into IOUT, 34.0 nA out of ATEST
+held at 0.45 V  held at 0.45 V  7.2 nA out of IOUT
+held at 0.45 V  open            7.2 nA out of IOUT
+==============  ==============  ==============================================
+
+In standby, with the reference on, IOUT held at 0.45 V gives 46.4 nA out of IOUT and ATEST
+held at 0.45 V gives 33.1 nA into IOUT; both pins held were not run in standby. The figures come from the powerdown
+bench's deck as the sign-off writes it (extracted ladder and collectors, the other blocks on
+the schematic) on commit c3634f1, run by hand with the pins loaded or held as listed; no
+row of section 4 covers a held pin.
+
+When PD falls the driver's boosted sink pulls VG down until its detector sees the replica
+level, and the replica gate joins VG about 10 ns later.
 
 At wake IOUT settles within 1 LSB in 118.1 ns at ss_cold, code 63. It passes its final value
 by up to 3.4 LSB at ss_cold after PD falls at code 63, against 3 LSB, and by up to 48.8 LSB at
@@ -168,6 +190,10 @@ the sequencer's standard cells among them in the whole bench, which the sign-off
 "on the schematic". The model rows are figures of the model, fitted to the same runs.
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passives) and ff_hot (1.32 V, 105 C,
 fast passives), and rows with mismatch take their fixed-seed samples at each corner.
+The power-down supply figures leave out the current that the switched-off reference still
+sinks from IREF, which VDD supplies through the replica. For the bench's reference that is
+0.61 uA at ff_hot, so VDD draws 2.16 uA in all at DVDD 1.08 V and code 63 (the powerdown
+bench's deck of commit c3634f1 run by hand, the reference's current read apart).
 
 .. list-table::
    :header-rows: 1
@@ -456,7 +482,8 @@ wake        one device enters standby and wakes three times, at codes 0, 16 and 
 step        code 0, 31 from 10 ns, then 32: settling and the VG error 40 ns after the edge
 stepfs      code 0 to 63 and back
 supply      VDD current at codes 0 and 63, from a transient
-powerdown   deep power-down and standby side by side, supply and output currents
+powerdown   deep power-down and standby side by side, supply and output currents, with
+            IOUT and ATEST each on a diode-connected pMOS to VDD
 noise       .noise at code 63, integrated from 1 kHz to 50 MHz
 whole       top cell with the sequencer: codes 0, 31, 32, 63 and 0 at the pins, then TEST,
             the one-hot codes and the ramp's codes 0 to 3 read at ATEST

@@ -316,7 +316,7 @@ in the datasheet, section 4.
 The landed work with the ladder and the collectors drawn was run again from a clean clone,
 its layouts were drawn to pictures and read, and the wake at ss_cold and the full-scale step
 at ff_hot were rerun with the collectors' inner nets saved. X1 to X3 and X6 are open for the
-change of the output stack's power-down scheme; X4, X5 and X7 are taken here.
+change of the output stack's power-down scheme; X4, X5, X7 and X8 are taken here.
 
 .. list-table::
    :header-rows: 1
@@ -405,4 +405,11 @@ change of the output stack's power-down scheme; X4, X5 and X7 are taken here.
      - minor
      - .ci/run makes a virtual environment under build/venv and installs there.
      - .ci/run on a clean clone
+     - fixed
+   * - X8
+     - Datasheet: 2 nA at IOUT and ATEST in power-down stated for any pin voltage;
+       power-down supply figures silent on the reference's leakage.
+     - minor
+     - Both narrowed to the measured conditions.
+     - datasheet, sections 3.2 and 4
      - fixed

@@ -34,7 +34,7 @@ xcc_out    GATE_OUT FOL_OUT  cap_cmim w=37u l=37u                       $ 2 pF, 
 
 * gate filter and power-down switch
 * In PD the output gates are parted from GATE_OUT and held at VSS, so the mirror stacks off
-* under the cascode and IOUT stays dark however hot the cascode leaks.
+* under the cascode and the cascode's leakage finds no path to VSS.
 xriso      GATE_OUT GATE_FLT VSS      rppd w=0.5u l=8u                  $ 4 kOhm, with the switch about 6 ns on the output gates
 xmir_sw_n  GATE_FLT PDB      GATE_MIR VSS  sg13_lv_nmos w=2u  l=0.13u ng=1 $ passes the gate level
 xmir_sw_p  GATE_FLT PD       GATE_MIR VDD  sg13_lv_pmos w=2u  l=0.13u ng=1 $ transmission gate with xmir_sw_n
@@ -75,7 +75,7 @@ xret4      TAP      VTAIL    VDD      VDD  sg13_lv_pmos w=22u l=2u  ng=3  $ copy
 * above the cascode loop. The rest is taken back at IOUT_INT, 0.5 uA short so that the
 * cascode never starves on mismatch.
 xkeep      KEEP     VTAIL    VDD      VDD  sg13_lv_pmos w=28u l=2u  ng=4  $ 3.8 uA
-xkeep_sw   IOUT_INT PD       KEEP     VDD  sg13_lv_pmos w=2u  l=0.13u ng=1 $ off in PD, so IOUT sources nothing
+xkeep_sw   IOUT_INT PD       KEEP     VDD  sg13_lv_pmos w=2u  l=0.13u ng=1 $ off in PD, so the keep-alive current stays off IOUT
 
 * ----------------------------------------------------------------------------
 * Regulated cascode

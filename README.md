@@ -83,6 +83,12 @@ same table.
 | supply current in standby beyond the reference, PD high and the reference on | at most 40 | 94.124 | uA | tt | 94.124 | 94.124 | missed on the schematic (stretch) |
 | worst DNL that the model predicts from the one-hot and one-cold weights, without mismatch | at least -0.2, at most 0.2 | 0.036297 | LSB | tt | 0.036297 | 0.036297 | met on the schematic |
 
+The power-down supply figures leave out the current that the switched-off reference still
+sinks from IREF, which VDD supplies through the replica: 0.61 uA for the bench's reference at
+ff_hot, so VDD draws 2.16 uA in all at DVDD 1.08 V and code 63 (the powerdown bench's deck of
+commit c3634f1 run by hand). The power-down figures of IOUT and ATEST hold with both pins on
+diode loads to VDD; a pin held low leaks more (datasheet, section 3.2).
+
 ![Drawn ladder](doc/img/ladder.png)
 ![Drawn collectors](doc/img/collectors.png)
 
