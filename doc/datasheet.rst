@@ -84,10 +84,10 @@ held at 0.45 V  open            7.2 nA out of IOUT
 ==============  ==============  ==============================================
 
 In standby, with the reference on, IOUT held at 0.45 V gives 46.4 nA out of IOUT and ATEST
-held at 0.45 V gives 33.1 nA into IOUT; both pins held were not run in standby. The figures come from the powerdown
-bench's deck as the sign-off writes it (extracted ladder and collectors, the other blocks on
-the schematic) on commit c3634f1, run by hand with the pins loaded or held as listed; no
-row of section 4 covers a held pin.
+held at 0.45 V gives 33.1 nA into IOUT; both pins held were not run in standby. The figures
+come from the powerdown bench's deck as the sign-off writes it (extracted ladder and
+collectors, the other blocks on the schematic) on commit c3634f1, run by hand with the pins
+loaded or held as listed; no row of section 4 covers a held pin.
 
 When PD falls the driver's boosted sink pulls VG down until its detector sees the replica
 level, and the replica gate joins VG about 10 ns later.

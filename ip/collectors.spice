@@ -34,7 +34,7 @@ xcc_out    GATE_OUT FOL_OUT  cap_cmim w=37u l=37u                       $ 2 pF, 
 
 * gate filter and power-down switch
 * In PD the output gates are parted from GATE_OUT and held at VSS, so the mirror stacks off
-* under the cascode and the cascode's leakage finds no path to VSS.
+* under the cascode, and the cascode's leakage to VSS meets a device at negative VGS.
 xriso      GATE_OUT GATE_FLT VSS      rppd w=0.5u l=8u                  $ 4 kOhm, with the switch about 6 ns on the output gates
 xmir_sw_n  GATE_FLT PDB      GATE_MIR VSS  sg13_lv_nmos w=2u  l=0.13u ng=1 $ passes the gate level
 xmir_sw_p  GATE_FLT PD       GATE_MIR VDD  sg13_lv_pmos w=2u  l=0.13u ng=1 $ transmission gate with xmir_sw_n
